@@ -1,0 +1,35 @@
+* umafold folder: five cross-coupled NMOS pairs, folding factor 4.
+* Pair i takes the preamp-string signal at k_i (differential, positive when vd > T_k) and steers its
+* tail to OUTN for i even and to OUTP for i odd, so OUTP - OUTN rises through zero at k_0, falls at k_1,
+* rises at k_2, ... (a zero-mean fold of five terms). F3 uses this cell with its outputs swapped, and
+* F2 drives its fifth pair with fixed gates (always steered one way).
+* Standing current: each output carries 2.5 x 20 uA from the pairs; PMOS sources from VBP supply 30 uA
+* of it, so the rppd loads carry only 20 +- 10 uA (R6, R7): the common mode sits 0.2 V under VDD and
+* the loads see the signal.
+*   gain per active pair: gm RL = 0.26 mS x 10 kOhm = 2.6 (before the ring's loading)
+.subckt folder I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBN VBP VDD VSS
+* pairs: 6u/0.8u = 4.8 um2, 1.8 mV Pelgrom sigma per device at the folder input, divided by the
+* preamp gain of 2.5 in vd; small drains keep the folded node light (R6)
+xm0a OUTN I0P T0 VSS sg13_lv_nmos w=6u l=0.8u
+xm0b OUTP I0N T0 VSS sg13_lv_nmos w=6u l=0.8u
+xm1a OUTP I1P T1 VSS sg13_lv_nmos w=6u l=0.8u
+xm1b OUTN I1N T1 VSS sg13_lv_nmos w=6u l=0.8u
+xm2a OUTN I2P T2 VSS sg13_lv_nmos w=6u l=0.8u
+xm2b OUTP I2N T2 VSS sg13_lv_nmos w=6u l=0.8u
+xm3a OUTP I3P T3 VSS sg13_lv_nmos w=6u l=0.8u
+xm3b OUTN I3N T3 VSS sg13_lv_nmos w=6u l=0.8u
+xm4a OUTN I4P T4 VSS sg13_lv_nmos w=6u l=0.8u
+xm4b OUTP I4N T4 VSS sg13_lv_nmos w=6u l=0.8u
+* tails: 20 uA each (2 x the 8u/2u bias diode)
+xt0 T0 VBN VSS VSS sg13_lv_nmos w=16u l=2u
+xt1 T1 VBN VSS VSS sg13_lv_nmos w=16u l=2u
+xt2 T2 VBN VSS VSS sg13_lv_nmos w=16u l=2u
+xt3 T3 VBN VSS VSS sg13_lv_nmos w=16u l=2u
+xt4 T4 VBN VSS VSS sg13_lv_nmos w=16u l=2u
+* PMOS standing-current sources: 30 uA each (3 x the 4u/0.5u bias diode)
+xpp OUTP VBP VDD VDD sg13_lv_pmos w=12u l=0.5u
+xpn OUTN VBP VDD VDD sg13_lv_pmos w=12u l=0.5u
+* loads: 10 kOhm (38 sq at 0.5 um)
+xrp VDD OUTP VSS rppd w=0.5u l=19u
+xrn VDD OUTN VSS rppd w=0.5u l=19u
+.ends folder
