@@ -57,7 +57,7 @@ end
 alter vsp dc = 0.8
 alter vsn dc = 0.8
 ac dec 40 1e6 2e10
-let hp = mag((v(xdut.xpre.a9p) - v(xdut.xpre.a9n)) / (v(vinp) - v(vinn)))
+let hp = mag((v(xdut.c32p) - v(xdut.c32n)) / (v(vinp) - v(vinn)))
 let hplim = hp[0] / sqrt(2)
 meas ac fpre when hp = hplim fall = 1
 let f3db_mhz = fmin / 1e6

@@ -20,15 +20,15 @@ xm3a OUTP I3P T3 VSS sg13_lv_nmos w=6u l=0.8u
 xm3b OUTN I3N T3 VSS sg13_lv_nmos w=6u l=0.8u
 xm4a OUTN I4P T4 VSS sg13_lv_nmos w=6u l=0.8u
 xm4b OUTP I4N T4 VSS sg13_lv_nmos w=6u l=0.8u
-* tails: 20 uA each (2 x the 8u/2u bias diode)
-xt0 T0 VBN VSS VSS sg13_lv_nmos w=16u l=2u
-xt1 T1 VBN VSS VSS sg13_lv_nmos w=16u l=2u
-xt2 T2 VBN VSS VSS sg13_lv_nmos w=16u l=2u
-xt3 T3 VBN VSS VSS sg13_lv_nmos w=16u l=2u
-xt4 T4 VBN VSS VSS sg13_lv_nmos w=16u l=2u
-* PMOS standing-current sources: 30 uA each (3 x the 4u/0.5u bias diode)
-xpp OUTP VBP VDD VDD sg13_lv_pmos w=12u l=0.5u
-xpn OUTN VBP VDD VDD sg13_lv_pmos w=12u l=0.5u
+* tails: 20 uA each: four 4u/2u fingers against the bias diode's two
+xt0 T0 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xt1 T1 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xt2 T2 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xt3 T3 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xt4 T4 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+* PMOS standing-current sources: 30 uA each: six 2u/0.5u fingers against the bias diode's two
+xpp OUTP VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
+xpn OUTN VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
 * loads: 10 kOhm (38 sq at 0.5 um)
 xrp VDD OUTP VSS rppd w=0.5u l=19u
 xrn VDD OUTN VSS rppd w=0.5u l=19u

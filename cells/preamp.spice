@@ -14,14 +14,14 @@ xm1 OUTN INP  S1A VSS sg13_lv_nmos w=16u l=1u
 xm2 OUTP REFP S1B VSS sg13_lv_nmos w=16u l=1u
 xm3 OUTN REFN S2A VSS sg13_lv_nmos w=16u l=1u
 xm4 OUTP INN  S2B VSS sg13_lv_nmos w=16u l=1u
-* split tails, 25 uA each (2.5 x the 8u/2u bias diode)
-xm5 S1A VBN VSS VSS sg13_lv_nmos w=20u l=2u
-xm6 S1B VBN VSS VSS sg13_lv_nmos w=20u l=2u
-xm7 S2A VBN VSS VSS sg13_lv_nmos w=20u l=2u
-xm8 S2B VBN VSS VSS sg13_lv_nmos w=20u l=2u
-* PMOS standing-current sources, 25 uA each (2.5 x the 4u/0.5u bias diode)
-xm9  OUTP VBP VDD VDD sg13_lv_pmos w=10u l=0.5u
-xm10 OUTN VBP VDD VDD sg13_lv_pmos w=10u l=0.5u
+* split tails, 25 uA each: five 4u/2u fingers against the bias diode's two
+xm5 S1A VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=5
+xm6 S1B VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=5
+xm7 S2A VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=5
+xm8 S2B VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=5
+* PMOS standing-current sources, 25 uA each: five 2u/0.5u fingers against the bias diode's two
+xm9  OUTP VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=5
+xm10 OUTN VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=5
 * degeneration: 1.5 kOhm, gm RS/2 = 0.3 (5.6 sq of rppd)
 xrs1 S1A S1B VSS rppd w=0.5u l=2.6u
 xrs2 S2A S2B VSS rppd w=0.5u l=2.6u

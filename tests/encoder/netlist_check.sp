@@ -7,13 +7,14 @@
 * Word B (odd fold, p = 10, with a bubble on FINE3; coarse 011: fold 2 disagrees,
 *   p >= 8 -> fold 1): code 26. Applied 15.5 ns, due after the edge at 25 ns.
 * Prints code_* = N (DOUT read at 0.6 V), bad_levels = bits further than 10 % of VDD
-* from a rail, and the mean supply current. $ROOT is the project root.
+* from a rail, meas_failed, and the mean supply power (clock-dominated: the data
+* change twice). $ROOT is the project root. About 1 min on one thread.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/encoder/encoder.spice
 .param vdd=1.2
-.option gear reltol=1e-4
+.option klu
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -56,7 +57,7 @@ cl5 DOUT5 VSS 5f
 
 .control
 save DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 vdd#branch
-tran 20p 30n
+tran 100p 30n
 * reset: 2 ns; before A is due: 14.5 ns; A: 17 and 24.5 ns; B: 27 and 29.5 ns
 let tpts = vector(6)
 let tpts[0] = 2n
@@ -67,12 +68,17 @@ let tpts[4] = 27n
 let tpts[5] = 29.5n
 let codes = vector(6) * 0
 let bad = 0
+let measfail = 0
 let i = 0
 while i < 6
   let b = 0
   while b < 6
     let t = tpts[i]
-    meas tran vb find v(DOUT{$&b}) at=$&t
+    let vb = -1
+    meas tran vb find v(DOUT$&b) at=$&t
+    if vb < -0.5
+      let measfail = measfail + 1
+    end
     if vb > 0.6
       let codes[i] = codes[i] + 2^b
     end
@@ -83,14 +89,25 @@ while i < 6
   end
   let i = i + 1
 end
+let idd = 1
 meas tran idd avg vdd#branch from=10n to=30n
-echo "code_reset = $&codes[0]"
-echo "code_before_a = $&codes[1]"
-echo "code_a = $&codes[2]"
-echo "code_a_held = $&codes[3]"
-echo "code_b = $&codes[4]"
-echo "code_b_held = $&codes[5]"
+if idd > 0
+  let measfail = measfail + 1
+end
+let c = codes[0]
+echo "code_reset = $&c"
+let c = codes[1]
+echo "code_before_a = $&c"
+let c = codes[2]
+echo "code_a = $&c"
+let c = codes[3]
+echo "code_a_held = $&c"
+let c = codes[4]
+echo "code_b = $&c"
+let c = codes[5]
+echo "code_b_held = $&c"
 echo "bad_levels = $&bad"
+echo "meas_failed = $&measfail"
 let p_uw = -idd * 1.2 * 1e6
 echo "p_uw = $&p_uw"
 echo "NETLIST_CHECK_DONE"

@@ -1,0 +1,80 @@
+* umafold ramp bench: the whole circuit converting a 256-cycle full-scale ramp at 200 MS/s
+* The analog core is transistors (preprocessor, 19 StrongARM comparators, clock buffer); the encoder
+* (rtl/encoder.sv) runs in Icarus through d_cosim, with its input loads as capacitors.
+* vd ramps from -260 to +260 mV over 256 clock cycles (about 0.25 LSB a sample) after 20 ns at
+* -260 mV; each leg through 1 kOhm with 200 fF at the pin. Clock: VDD swing, 50 ps edges, 50 Ohm;
+* RST_N released at 10 ns. DOUT is written to ramp.txt and read at every falling clock edge (DOUT
+* moves after the rising ones) by measure.codes: codes_hit, code_decreases, code_errors.
+.include ../cells/analog.spice
+.param vdd=1.2
+.param tclk=5n
+* KLU and reltol 1e-3 (the sign-off options set 1e-4): 1.7x faster on this transient, whose figures
+* are codes; the DC benches keep 1e-4
+.option klu reltol=1e-3
+vsup vdd 0 {vdd}
+vrt vrt_s 0 0.96125
+rrt vrt_s vrt 50
+vrb vrb_s 0 0.63875
+rrb vrb_s vrb 50
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 10n 0 10.05n {vdd})
+rrst rst_s rst_n 50
+vsp inp_s 0 pwl(0 0.67 20n 0.67 1300n 0.93)
+vsn inn_s 0 pwl(0 0.93 20n 0.93 1300n 0.67)
+rsp inp_s vinp 1k
+rsn inn_s vinn 1k
+csp vinp 0 200f
+csn vinn 0 200f
+xdut vinp vinn vrt vrb clk
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
++ coarse0 coarse1 coarse2 ckd vdd 0 umafold_analog
+* the encoder's input pins (Liberty capacitances of the synthesised netlist)
+ccl ckd 0 72f
+crl rst_n 0 224f
+cf0 fine0 0 1.4f
+cf1 fine1 0 1.4f
+cf2 fine2 0 1.4f
+cf3 fine3 0 1.4f
+cf4 fine4 0 1.4f
+cf5 fine5 0 1.4f
+cf6 fine6 0 1.4f
+cf7 fine7 0 1.4f
+cf8 fine8 0 1.4f
+cf9 fine9 0 1.4f
+cf10 fine10 0 1.4f
+cf11 fine11 0 1.4f
+cf12 fine12 0 1.4f
+cf13 fine13 0 1.4f
+cf14 fine14 0 1.4f
+cf15 fine15 0 1.4f
+cc0 coarse0 0 1.4f
+cc1 coarse1 0 1.4f
+cc2 coarse2 0 1.4f
+* the encoder, co-simulated: bridges with explicit 20 ps delays (XSPICE defaults to 1 ns)
+aenc_in [ckd rst_n fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
++ fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2]
++ [enc_ck enc_rst enc_f0 enc_f1 enc_f2 enc_f3 enc_f4 enc_f5 enc_f6 enc_f7 enc_f8 enc_f9
++ enc_f10 enc_f11 enc_f12 enc_f13 enc_f14 enc_f15 enc_c0 enc_c1 enc_c2] enc_a2d
+aenc [enc_ck enc_rst enc_f0 enc_f1 enc_f2 enc_f3 enc_f4 enc_f5 enc_f6 enc_f7 enc_f8 enc_f9
++ enc_f10 enc_f11 enc_f12 enc_f13 enc_f14 enc_f15 enc_c0 enc_c1 enc_c2]
++ [enc_d0 enc_d1 enc_d2 enc_d3 enc_d4 enc_d5] enc_cosim
+aenc_out [enc_d0 enc_d1 enc_d2 enc_d3 enc_d4 enc_d5] [dout0 dout1 dout2 dout3 dout4 dout5] enc_d2a
+.model enc_a2d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+.model enc_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/encoder/encoder_cosim.vvp"] delay=20p)
+.model enc_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)
+* DOUT loads: one standard-cell input and a short wire each
+cl0 dout0 0 5f
+cl1 dout1 0 5f
+cl2 dout2 0 5f
+cl3 dout3 0 5f
+cl4 dout4 0 5f
+cl5 dout5 0 5f
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
+.control
+tran 100p 1320n
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
+.endc
+.end
