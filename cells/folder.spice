@@ -6,20 +6,24 @@
 * Standing current: each output carries 2.5 x 20 uA from the pairs; PMOS sources from VBP supply 30 uA
 * of it, so the rppd loads carry only 20 +- 10 uA (R6, R7): the common mode sits 0.2 V under VDD and
 * the loads see the signal.
-*   gain per active pair: gm RL = 0.26 mS x 10 kOhm = 2.6 (before the ring's loading)
+*   gain per active pair: gm RL = 0.28 mS x 10 kOhm = 2.8 (tt; before the ring's loading)
 .subckt folder I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBN VBP VDD VSS
-* pairs: 6u/0.8u = 4.8 um2, 1.8 mV Pelgrom sigma per device at the folder input, divided by the
-* preamp gain of 2.5 in vd; small drains keep the folded node light (R6)
-xm0a OUTN I0P T0 VSS sg13_lv_nmos w=6u l=0.8u
-xm0b OUTP I0N T0 VSS sg13_lv_nmos w=6u l=0.8u
-xm1a OUTP I1P T1 VSS sg13_lv_nmos w=6u l=0.8u
-xm1b OUTN I1N T1 VSS sg13_lv_nmos w=6u l=0.8u
-xm2a OUTN I2P T2 VSS sg13_lv_nmos w=6u l=0.8u
-xm2b OUTP I2N T2 VSS sg13_lv_nmos w=6u l=0.8u
-xm3a OUTP I3P T3 VSS sg13_lv_nmos w=6u l=0.8u
-xm3b OUTN I3N T3 VSS sg13_lv_nmos w=6u l=0.8u
-xm4a OUTN I4P T4 VSS sg13_lv_nmos w=6u l=0.8u
-xm4b OUTP I4N T4 VSS sg13_lv_nmos w=6u l=0.8u
+* pairs: 16u/0.4u in two fingers = 6.4 um2, 1.5 mV Pelgrom sigma per device at the folder input,
+* divided by the preamp gain in vd. W/L = 40 puts them in weak inversion (gm/Id 24 at 12 uA, tt, op
+* of the static bench), so each pair switches within a few LSB of its threshold and is spent 16 LSB
+* away. A first cut at 6u/0.8u (gm/Id about 12) switched so softly at 100 C that the alternating
+* pairs cancelled and the fold shrank threefold (dnl 0.82 LSB at fast, 100 C). The wider drains
+* cost about 10 % of the folded-node bandwidth.
+xm0a OUTN I0P T0 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm0b OUTP I0N T0 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm1a OUTP I1P T1 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm1b OUTN I1N T1 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm2a OUTN I2P T2 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm2b OUTP I2N T2 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm3a OUTP I3P T3 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm3b OUTN I3N T3 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm4a OUTN I4P T4 VSS sg13_lv_nmos w=16u l=0.4u ng=2
+xm4b OUTP I4N T4 VSS sg13_lv_nmos w=16u l=0.4u ng=2
 * tails: 20 uA each: four 4u/2u fingers against the bias diode's two
 xt0 T0 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
 xt1 T1 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4

@@ -42,20 +42,21 @@ Every figure is from a schematic simulation (no layout exists; the model is not 
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| function_tt: ramp code errors at tt | 0 codes | RAMP_TT_ERRORS | schematic, encoder co-simulated | ramp, tt |
-| ramp_codes / ramp_monotonic at every corner | 64 codes / 0 steps | RAMP_TT_CODES codes, RAMP_TT_DEC steps at tt; slow and fast: see the CI report | schematic | ramp, tt |
-| dnl, static, 1.08/1.32 V, 0/100 C | 0.5 LSB | 0.13 at tt, 25 C; 0.49 worst at slow; 0.58 at tt, 100 C; 0.82 at fast, 1.08 V, 100 C | schematic | static, tt/slow/fast |
-| missing_codes, static | 0 | 0 at all 12 combinations | schematic | static, tt/slow/fast |
-| tl_sigma at slow, 40 samples, mean | 1.8 mV | SIGMA_MEAN (SIGMA_N samples: preprocessor SIGMA_PRE, comparators SIGMA_COMP mV rms) | schematic, mismatch | sigma, slow |
-| bw_folded at slow, 1.08 V, 100 C | 400 MHz | 124 MHz | schematic | bw, slow |
-| power at tt, 1.2 V, 200 MS/s | 5 mW (stretch 3.5) | 3.38 mW (VDD 3.37, references 0.02) | schematic, encoder as kit transistors | power, tt |
+| function_tt: ramp code errors at tt | 0 codes | 0 | schematic, encoder co-simulated | ramp, tt |
+| ramp_codes / ramp_monotonic at every corner | 64 codes / 0 steps | tt: 64 / 0; slow: 64 / 0; fast: 62 codes (7 and 56 missing) / 0 | schematic, encoder co-simulated | ramp, tt / slow / fast |
+| dnl, static, 1.08/1.32 V, 0/100 C, every corner | 0.5 LSB | 0.09-0.17 LSB | schematic | static, tt / slow / fast |
+| missing_codes, static, the same points | 0 | 0 | schematic | static, tt / slow / fast |
+| tl_sigma at slow, mean of 40 samples | 1.8 mV | 2.62 mV (preprocessor 1.80, comparators 1.87 mV rms) | schematic, mismatch | sigma, slow |
+| bw_folded at slow, 1.08 V, 100 C | 400 MHz | 113 MHz | schematic | bw, slow |
+| power at tt, 1.2 V, 200 MS/s, encoder included | 5 mW (stretch 3.5) | 3.39 mW | schematic, encoder as kit transistors | power, tt |
 | nmc_yield, sndr, model_agreement | 90 %, 33 dB, 0.15 LSB | not measured: the model is not built | - | - |
-| encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive test below passes) | - | - |
-| encoder_period, slack, route | 5 ns, 0, 0 | not measured: the flow is not built | - | - |
+| encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive test passes) | - | - |
+| encoder_period, slack, route | 5 ns, 0, 0 | not measured: the encoder's flow is not built | - | - |
 
 Other figures (schematic): comparator decision 0.52 / 0.85 / 0.39 ns at tt / slow / fast for 2 mV
-(limit 1 ns, review R7); static t1_err_lsb +0.87 LSB at tt (review R2 asks 0.25); inl_rms_mv 1.9 mV at
-tt (review R4 asks 0.6); the encoder: 161 cells, 3386 um2 (Yosys, typical Liberty), 0 failures over
+(limit 1 ns, review R7); static t1_err_lsb +0.55 LSB at tt (review R2 asks 0.25); inl_rms_mv
+0.87-2.25 mV over the 12 static points (review R4 asks 0.6); gain to the comparators 1.7-3.3 V/V (the
+plan asks 5); the encoder: 161 cells, 3386 um2 (Yosys, typical Liberty), 0 failures over
 4352 vectors against an independent reference. docs/review.md tracks each review finding;
 docs/design-notes.md has every design failure met, with cause and fix.
 

@@ -36,10 +36,23 @@ script measure.transfer), unless named otherwise.
 5. **A zero-volt source standing for a wire** between the preamp string and the coarse outputs in the
    first preproc.spice: replaced by naming the string nodes as the level's ports.
 
-Figures now (schematic, static bench, tt): dnl_lsb 0.13 (1.08 V, 25 C) and 0.13 (1.32 V), no missing
-code, span_mv 482, min_slope 1.71-1.80 V/V. The gain to the comparators (about 1.7-3) is far below
-the plan's 5, which is why the comparators' offsets dominate tl_sigma (below).
+6. **The folds collapsed at 100 C.** With folder pairs of 6u/0.8u (gm/Id about 12), the static bench
+   at 100 C read min_slope 0.5-0.67 V/V against 2.0-2.2 at 0 C, T1 3-4 LSB late, dnl_lsb 0.58 at tt,
+   1.08 V and 0.82 at fast, 1.08 V (limit 0.5), and the ramp at fast (ff, 1.32 V, 100 C) hit only 54
+   codes. Cause: a pair 16 LSB from its threshold was only 95 % switched at 100 C (its off device
+   carried 1.1 of 24 uA, with a gm of 25 uS), so the alternating pairs of a folder cancelled one
+   another and the fold's amplitude fell threefold (+-30 mV against +-90 mV at 0 C, F0 at tt, 1.08 V).
+   The folder's PMOS sources were suspected first: giving them more VSD (20 uA and a 13 kOhm load)
+   made 100 C worse (fast, 100 C: 14 missing codes), so that change was dropped. Fix: folder pairs
+   of 16u/0.4u (W/L 40, weak inversion, gm/Id 24 at tt), which switch within a few LSB: dnl_lsb 0.17
+   or less at all 12 combinations, min_slope 1.74 V/V or more. Cost: the folded node's bandwidth,
+   124 to 113 MHz at slow, 100 C (bw bench). A variant with 12u/0.5u pairs and a 10 kOhm preamp load
+   gave a higher slope but 1.51 LSB at T1 at fast, 1.08 V, 100 C, and was not taken.
 
+Figures now (schematic, `signoff sim signoff/umafold.toml static` at tt, slow and fast; 1.08/1.32 V,
+0/100 C): dnl_lsb 0.09-0.17, no missing code, inl_rms_mv 0.87-2.25, t1_err_lsb +0.45 to +1.07,
+span_mv 479-489, min_slope 1.74-3.34 V/V. The gain to the comparators (about 2-3) is below the plan's
+5, which is why the comparators' offsets weigh so much in tl_sigma (below).
 
 ## Comparator and clock buffer
 Cells: cells/comparator.spice (StrongARM latch, NMOS input pair, clocked NMOS tail, four PMOS
@@ -561,3 +574,40 @@ aF/um of edge, capacitors_mod.lib), not 1.5 pF.
 - Not run: the other corners and supply/temperature combinations, mismatch, the real comparators
   in place of 15 fF, an extracted netlist.
 - The figures above are from the first cut; not re-run after the mirror and ring fixes.
+
+## Whole circuit: the ramp (function, ramp_codes, ramp_monotonic)
+
+Runs: `signoff sim signoff/umafold.toml ramp --corner C` (benches/ramp.sp, the analog core as
+transistors, the encoder's RTL co-simulated in Icarus through d_cosim, DOUT read by measure.codes).
+
+1. **The ramp took over 40 minutes.** With the sign-off options (reltol 1e-4, gear) a 100 ns piece took
+   209 s with KLU and 232 s without, so 1320 ns would take about 45 minutes; the d_cosim encoder
+   roughly doubles the analog core's own time (62 s for 50 ns without it, with resistors on DOUT; a
+   run with DOUT left floating failed its operating point). Fix: the transient decks (ramp, power) set
+   `.option klu reltol=1e-3` after the sign-off options (60 s for 50 ns); their figures are codes and
+   an average current. The DC benches keep 1e-4. The ramp now takes about 20 minutes a corner.
+2. **Codes missing at fast, 100 C, though the static transfer has none.** At ff, 1.32 V, 100 C the
+   ramp hit 62 codes (7 and 56 missing, no step down), while the static bench at the same point
+   reads dnl_lsb 0.13 and no missing code; before the folder pairs were sharpened (Preprocessor 6) it
+   hit 54. Both missing codes border a crossing of F2 (s = 8, at k = 8 and 56). Suspected cause, not
+   yet shown: the comparators' kickback (common mode up to +370 mV and 14.6 mV differential at fast,
+   comparator bench) lands on the folded nodes, whose time constant (about 1.4 ns at 113 MHz) leaves
+   part of it at the next sampling edge, at the corner where the gain to the comparators is lowest
+   (1.9 V/V). Open: listed under ramp_codes.
+
+## Transition-level sigma (review R10)
+
+Runs: `signoff sim signoff/umafold.toml sigma --corner slow` (benches/sigma.sh: the static sweep and
+benches/comp_offset.sp under one mismatch sample each; measure.sigma). At slow (ss, 1.08 V, 0 C), 40 fixed-seed samples, after
+the folder pairs were sharpened: tl_sigma_mv 2.62 mean (1.69-3.86; limit 1.8). Breakdown, each the
+mean over the 40 samples: the preprocessor alone (tl_sigma_pre_mv, which holds the 0.98 mV of
+systematic INL of the nominal transfer at this point) 1.80 mV; the comparators' shifts
+(comp_term_rms_mv) 1.87 mV, from 5.7 mV rms of comparator offset at its input (off_rms_mv of the
+40 offset runs) over a slope of about 3 V/V. Before the folder pairs were sharpened: 3.63 mV mean
+of 40 (CI's first whole run). The plan's split (preamps 1.2, folders 0.5, comparators 0.8, ladder
+and ring 0.3 mV) is missed mostly by the comparator term: the gain to the comparators is 3, not 5,
+and the comparator's offset is 5.7 mV, not 4.
+
+1. **The offset run was too slow for 40 samples.** Its first form (200 cycles of 0.25 mV) took 515 s
+   a sample against 8 s for the static sweep. Fix: 64 cycles of 0.75 mV (resolution +-0.375 mV at the
+   comparator input, range +-24 mV, 4.6 sigma), about 1.5-2 minutes a sample.
