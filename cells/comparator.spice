@@ -4,7 +4,8 @@
 *   Q = 1 when V(INP) > V(INN) at the CLK rising edge; the SR latch holds Q and QB through
 *   the reset phase, so the encoder captures Q on CLK falling.
 * Sizes were set at slow (ss, 1.08 V, 0 and 100 C) for the decision time, and at tt for the
-* offset (sensitivity of the input-referred offset to each device, see docs/notes-comparator.md).
+* offset (sensitivity of the input-referred offset to each device; see the design notes,
+* "Comparator and clock buffer").
 * In sg13_lv the threshold rises as L shrinks (halo): at ss, 0 C, Vth(nmos) = 0.36 V at
 * L = 0.5u and 0.52 V at L = 0.13u; pmos 0.42 V and 0.49 V. Lengths are chosen with that in mind.
 .subckt comparator INP INN CLK Q QB VDD VSS
@@ -16,7 +17,7 @@
 xmt  TAIL CLK VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
 * input pair: 3 um2 each (3.9 mV um / sqrt(3) = 2.3 mV per device). Wide and short
 * (W/L = 48) rather than long: the higher gm/I divides the latch offset more than a longer L
-* gains (W=8u L=0.4u and W=6u L=0.5u both measured worse, docs/notes-comparator.md);
+* gains (W=8u L=0.4u and W=6u L=0.5u both measured worse, design notes);
 * Cin is 11 fF in reset and 35 fF in evaluate (triode, after the decision).
 xm1  DP   INP TAIL VSS sg13_lv_nmos w=12u l=0.25u ng=4
 xm2  DN   INN TAIL VSS sg13_lv_nmos w=12u l=0.25u ng=4

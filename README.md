@@ -79,4 +79,6 @@ builds against its locked limits (signoff/umafold.limits.toml, an equal copy of 
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending
 list, signoff/pending, which CI prints: today it holds the rows not met and the parts not built.
 
-CI wall time (review R11): CI_TIME on CI_CORES cores, one .ci/run on a clean clone.
+CI wall time (review R11): 2348 s (39 min) on 8 cores, one .ci/run on a clean clone with an empty
+HOME (196 CPU-minutes, so about 100 minutes on a 2-core machine, near the 120-minute limit: the three
+ramps, about 20 minutes each, and the 40 sigma samples, about 2 minutes each, are most of it).

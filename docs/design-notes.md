@@ -604,7 +604,7 @@ mean over the 40 samples: the preprocessor alone (tl_sigma_pre_mv, which holds t
 systematic INL of the nominal transfer at this point) 1.80 mV; the comparators' shifts
 (comp_term_rms_mv) 1.87 mV, from 5.7 mV rms of comparator offset at its input (off_rms_mv of the
 40 offset runs) over a slope of about 3 V/V. Before the folder pairs were sharpened: 3.63 mV mean
-of 40 (CI's first whole run). The plan's split (preamps 1.2, folders 0.5, comparators 0.8, ladder
+of 40 (the first whole `signoff run`). The plan's split (preamps 1.2, folders 0.5, comparators 0.8, ladder
 and ring 0.3 mV) is missed mostly by the comparator term: the gain to the comparators is 3, not 5,
 and the comparator's offset is 5.7 mV, not 4.
 
