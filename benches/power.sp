@@ -6,8 +6,8 @@
 .include ../cells/adc.spice
 .param vdd=1.2
 .param tclk=5n
-* KLU and reltol 1e-3 (the sign-off options set 1e-4): 1.7x faster on this transient, whose figures
-* are codes; the DC benches keep 1e-4
+* KLU and reltol 1e-3 (the sign-off options set 1e-4): 1.7x faster on this transient, whose figure
+* is an average supply current; the DC benches keep 1e-4
 .option klu reltol=1e-3
 vsup vdd 0 {vdd}
 vrt vrt_s 0 0.96125

@@ -1,7 +1,8 @@
 * umafold bias: a reference current from VRT through rppd into a diode NMOS, with no VDD in it and no
-* loop, so it needs no start-up (R8). VBN sets every NMOS tail (10 uA per two 4u/2u fingers); VBP every PMOS source (10 uA per two 2u/0.5u
-* fingers). Mirrors are built of equal fingers (ng), since the kit's devices carry more current per um
-* as they get wider: single devices of unequal width copied 2.5 as 4.0 in the first cut.
+* loop, so it needs no start-up (R8). VBN sets every NMOS tail (10 uA per two 4u/2u fingers); VBP
+* every PMOS source (10 uA per two 2u/0.5u fingers). Mirrors are built of equal fingers (ng), since
+* the kit's devices carry more current per um as they get wider: single devices of unequal width
+* copied 2.5 as 4.0 in the first cut.
 * Iref = (0.96 V - VGS 0.38 V) / 58 kOhm = 10 uA at tt; VGS moves about +-50 mV over the corners,
 * so Iref moves about +-9 %, and the rppd corner adds +-10 %.
 .subckt bias VRT VBN VBP VDD VSS
