@@ -1,16 +1,20 @@
-# umafold: build, tests and sign-off.
-#   make ramp      the main job: builds the encoder views, then the whole-circuit ramp at typical
-#   make test      the tests: measurement package and the encoder against its reference
-#   make signoff   signoff run on every configuration in signoff/ (prints the pending list)
-#   make ci        what .ci/run does after its installs
-PYTHON ?= python3
+# ------------------------------------------------------------------------------------------
+# Makefile: builds, tests and sign-off of umafold
+# ------------------------------------------------------------------------------------------
+#   make ramp       main job: the whole circuit converts a ramp at typical
+#   make test       tests of the measurement package and the encoder
+#   make signoff    signoff run on every configuration in signoff/, then the pending list
+#   make crossings  shortest bench of each block at the crossings (outside CI)
+PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/encoder/encoder.spice build/encoder/encoder_cosim.vvp
 
-.PHONY: all build deps test ramp signoff ci clean
+.PHONY: all build deps test ramp signoff crossings ci clean
 all: build
 
-build: $(ENCODER)
+-include layout/layout.mk
+
+build: $(ENCODER) $(GDS)
 
 $(ENCODER) &: rtl/encoder.sv rtl/encoder_cosim.sv flow/build_encoder.sh flow/verilog_to_spice.py
 	bash flow/build_encoder.sh
@@ -27,6 +31,9 @@ ramp: build
 signoff: build
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending (open items, each with its reason) ----"; cat signoff/pending; exit $$status
+
+crossings: build
+	bash benches/crossings.sh
 
 ci: test signoff
 

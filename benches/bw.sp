@@ -1,31 +1,35 @@
-* umafold bandwidth bench: small-signal -3 dB bandwidth from the input pins to each fine signal
-* For each fine signal s, vd is set to its zero crossing nearest mid-scale (k = 32 + s for s <= 8,
-* else k = 16 + s), and an .ac run takes v(S<s>P - S<s>N) / v(VINP - VINN) at the pins, with the 1 kOhm /
-* 200 fF source network in place and the comparators (clock low, in reset) as the ring's load.
-* f3db_mhz is the lowest over the 16; the folded nodes (s = 0, 4, 8, 12), the ring taps, and the
-* preamp-string node at k = 32 (the coarse input) are also printed by kind.
+* umafold bandwidth bench
+* ------------------------------------------------------------------------------------------
+* bw.sp: bandwidth and delay from the pins to every fine signal
+* ------------------------------------------------------------------------------------------
+* Each fine signal is taken at its crossing nearest mid-scale (k = 32 + s for s <= 8, else 16 + s),
+* H = v(S<s>P - S<s>N) / v(VINP - VINN) at the pins, the real comparators in reset as the load.
+* The group delay is -d(phase)/d(omega) between 49 and 51 MHz; delay_spread_ps is its max - min over the
+* fine signals, delay_fine_ps their mean and delay_coarse_ps that of the coarse input at k = 32.
 .include ../cells/analog.spice
+.include common.sp
 .param vdd=1.2
-vsup vdd 0 {vdd}
-vrt vrt_s 0 0.96125
-rrt vrt_s vrt 50
-vrb vrb_s 0 0.63875
-rrb vrb_s vrb 50
-vclk clk_s 0 0
-rclk clk_s clk 50
-vsp inp_s 0 dc 0.8 ac 0.5
-vsn inn_s 0 dc 0.8 ac 0.5 180
-rsp inp_s vinp 1k
-rsn inn_s vinn 1k
-csp vinp 0 200f
-csn vinn 0 200f
+
+* small-signal source at a 0.8 V common mode
+vsp   inp_s  0      dc 0.8  ac 0.5
+vsn   inn_s  0      dc 0.8  ac 0.5  180
+
+* clock held low through its source
+vclk  clk_s  0      0
+rclk  clk_s  clk    50
+
 xdut vinp vinn vrt vrb clk
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + coarse0 coarse1 coarse2 ckd vdd 0 umafold_analog
+
 .control
-let fmin = 1e12
+let fmin  = 1e12
 let ffold = 1e12
 let fring = 1e12
+let tdmin = 1
+let tdmax = -1
+let tdsum = 0
+let ok    = 1
 foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $s <= 8
     let k = 32 + $s
@@ -35,12 +39,45 @@ foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vdx = (k - 32) * 0.008
   alter vsp dc = 0.8 + vdx / 2
   alter vsn dc = 0.8 - vdx / 2
+
+  * delay at 50 MHz
+  ac lin 3 49e6 51e6
+  let g = (v(xdut.s{$s}p) - v(xdut.s{$s}n)) / (v(vinp) - v(vinn))
+  let ph = cph(g)
+  let td = -(ph[2] - ph[0]) / (2 * pi * 2e6)
+  if td < tdmin
+    let tdmin = td
+  end
+  if td > tdmax
+    let tdmax = td
+  end
+  let tdsum = tdsum + td
+  let td_ps = td * 1e12
+  set tdps = $&td_ps
+
+  * -3 dB point
   ac dec 40 1e6 2e10
   let h = mag((v(xdut.s{$s}p) - v(xdut.s{$s}n)) / (v(vinp) - v(vinn)))
   let hlim = h[0] / sqrt(2)
-  meas ac fs when h = hlim fall = 1
+  let fr = real(frequency)
+  let n = length(h)
+  let fs = -1
+  let j = 1
+  while j < n
+    if h[j] < hlim
+      let u = (h[j-1] - hlim) / (h[j-1] - h[j])
+      let fs = exp(ln(fr[j-1]) + u * (ln(fr[j]) - ln(fr[j-1])))
+      let j = n
+    end
+    let j = j + 1
+  end
+  if fs <= 0
+    echo bw ERROR: no -3 dB point for fine signal $s
+    let ok = 0
+  end
   let fs_mhz = fs / 1e6
-  print fs_mhz
+  let gain_dc = h[0]
+  echo bw fine $s: f3db $&fs_mhz MHz, delay $tdps ps, gain $&gain_dc
   if fs < fmin
     let fmin = fs
   end
@@ -54,17 +91,49 @@ foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* string midpoint at k = 32, and the coarse input that its delayed copy gives
 alter vsp dc = 0.8
 alter vsn dc = 0.8
+ac lin 3 49e6 51e6
+let gc = (v(xdut.c32p) - v(xdut.c32n)) / (v(vinp) - v(vinn))
+let phc = cph(gc)
+let tdc = -(phc[2] - phc[0]) / (2 * pi * 2e6)
+let delay_coarse_ps = tdc * 1e12
+set tdcps = $&delay_coarse_ps
 ac dec 40 1e6 2e10
-let hp = mag((v(xdut.c32p) - v(xdut.c32n)) / (v(vinp) - v(vinn)))
+let hp = mag((v(xdut.xpre.b9p) - v(xdut.xpre.b9n)) / (v(vinp) - v(vinn)))
 let hplim = hp[0] / sqrt(2)
-meas ac fpre when hp = hplim fall = 1
+let fr = real(frequency)
+let n = length(hp)
+let fpre = -1
+let j = 1
+while j < n
+  if hp[j] < hplim
+    let u = (hp[j-1] - hplim) / (hp[j-1] - hp[j])
+    let fpre = exp(ln(fr[j-1]) + u * (ln(fr[j]) - ln(fr[j-1])))
+    let j = n
+  end
+  let j = j + 1
+end
+if fpre <= 0
+  let ok = 0
+end
+
 let f3db_mhz = fmin / 1e6
 let f3db_folded_mhz = ffold / 1e6
 let f3db_ring_mhz = fring / 1e6
 let f3db_preamp_mhz = fpre / 1e6
-let gain_mid = hp[0]
-print f3db_mhz f3db_folded_mhz f3db_ring_mhz f3db_preamp_mhz
+let delay_spread_ps = (tdmax - tdmin) * 1e12
+let delay_fine_ps = tdsum / 16 * 1e12
+let delay_coarse_ps = $tdcps
+if ok = 0
+  echo bw ERROR: a -3 dB point was not found; figures voided
+  let f3db_mhz = -1
+  print f3db_mhz
+else
+  print f3db_mhz f3db_folded_mhz f3db_ring_mhz f3db_preamp_mhz delay_spread_ps
+  print delay_fine_ps delay_coarse_ps
+end
 .endc
 .end

@@ -1,122 +1,235 @@
-* comparator bench: one StrongARM comparator (cells/comparator.spice) clocked by the clock
-* buffer (cells/clkbuf.spice), inputs from the interpolation ring modelled as 5 kOhm per leg
-* (about the ring's impedance) with 10 fF of wire, for six decisions of +-2 mV at input
-* common modes 0.6 V, 0.8 V and VDD - 0.15 V (the ring sits at VDD - 0.2 V, cells/folder.spice;
-* 0.6 V is the plan's lowest). Prints, as name = number:
-*   td_{p,n}{060,080,hi}_ns  decision time, CKC rising (50 %) to Q valid (50 %), per case
-*   comp_td_ns                the worst of those six
-*   e{060,080,hi}_fj         comparator energy per cycle from its own supply, per common mode
-*   comp_energy_fj            the worst of those three
-*   comp_errors               wrong decisions: Q checked just after CKC falls (where the encoder
-*                             captures) and again at the end of the reset phase (the SR latch holds)
-*   kick_{pos,neg}_mv, kick_dm_mv  kickback at the comparator input through the 5 kOhm source
-*                             (largest excursion of INP from its source, and of INP-INN), CM 0.8 V
-*   ckc_{rise,fall}_ps, ckd_{rise,fall}_ps  clock edges (10-90 %) at the buffer outputs
-*   ckc_delay_ps, ckd_delay_ps  CLK pin (50 %) to CKC and CKD rising (50 %)
-*   clkbuf_uw                 clock buffer power at 200 MHz, its loads included
-* Models, temperature and vdd come from the caller (no .lib, no .temp here).
+* comparator bench
+* ------------------------------------------------------------------------------------------
+* comparator.sp: fine and coarse comparators through their sources' impedance, clocked by clkbuf
+* ------------------------------------------------------------------------------------------
 .param vdd=1.2
 .param vid=2m
-.param cmhi={vdd-0.15}
+* source impedance per leg: the fine input at phase 0 (ring tap and its 9 kOhm delay resistor,
+* 15.7 kOhm at slow, the highest), the coarse input at the string (4.3 kOhm at slow); common
+* modes: fine 0.25-0.45 V about the 0.28-0.37 V the folded nodes give, coarse about the
+* string's VDD - 0.17..0.23 V
+.param rring=16k
+.param rstr=4.5k
+.param cmf1=0.25
+.param cmf2=0.35
+.param cmf3=0.45
+.param cmc1={vdd-0.3}
+.param cmc2={vdd-0.2}
+.param cmc3={vdd-0.12}
+* step on one input for the charge-drawn capacitance, at vd = vdx
+.param vstep=5m
+.param vdx=30m
 
-* supplies: the comparator on its own source so that its energy is measured alone
-vdd  vdd  0 {vdd}
-vddc vddc 0 {vdd}
+* supplies
+* each comparator on its own source, so that its energy is read alone
+vdd   vdd    0      {vdd}
+vddf  vddf   0      {vdd}
+vddc  vddc   0      {vdd}
+vddx  vddx   0      {vdd}
 
-* clock pin: 200 MHz from 50 Ohm with 50 ps edges; the first rising edge (50 %) at 2.025 ns
-vck ck0 0 pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
-rck ck0 clk 50
-xbuf clk ckc ckd vdd 0 clkbuf
-* CKC also drives the clock pins of the other 18 comparators (18 x 3.5 fF) and 50 fF of wire
-xlc ckc 0 cparasitic c=113f
+* clock
+* 200 MHz from 50 Ohm with 50 ps edges; pin edge k (50 %) at 2.025 + 5k ns
+vck   ck0    0      pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
+rck   ck0    clk    50
+xbuf  clk    ckc    ckd    vdd  0  clkbuf
+* CKC also carries the clock pins of the other 13 comparators (about 4.5 fF each: the gates
+* of the timing NAND, the DB precharge and the keeper) and 40 fF of spine wire
+xlc   ckc    0      cparasitic  c=100f
 * CKD drives the encoder's clock tree
-xld ckd 0 cparasitic c=100f
+xld   ckd    0      cparasitic  c=100f
 
-* inputs: cycle k samples at the k-th rising edge (2.025 + 5k ns); inputs change in the
-* middle of the reset phase before it (5k - 0.3 ns, 100 ps ramps)
-*   k  0      1      2      3      4      5      6
-*   CM 0.6    0.6    0.6    0.8    0.8    hi     hi     (hi = VDD - 0.15 V)
-*   vd -vid   +vid   -vid   +vid   -vid   +vid   -vid
-vsp sp 0 pwl(0 {0.6-vid/2} 4.7n {0.6-vid/2} 4.8n {0.6+vid/2} 9.7n {0.6+vid/2} 9.8n {0.6-vid/2}
-+ 14.7n {0.6-vid/2} 14.8n {0.8+vid/2} 19.7n {0.8+vid/2} 19.8n {0.8-vid/2}
-+ 24.7n {0.8-vid/2} 24.8n {cmhi+vid/2} 29.7n {cmhi+vid/2} 29.8n {cmhi-vid/2})
-vsn sn 0 pwl(0 {0.6+vid/2} 4.7n {0.6+vid/2} 4.8n {0.6-vid/2} 9.7n {0.6-vid/2} 9.8n {0.6+vid/2}
-+ 14.7n {0.6+vid/2} 14.8n {0.8-vid/2} 19.7n {0.8-vid/2} 19.8n {0.8+vid/2}
-+ 24.7n {0.8+vid/2} 24.8n {cmhi-vid/2} 29.7n {cmhi-vid/2} 29.8n {cmhi+vid/2})
-rsp sp inp 5k
-rsn sn inn 5k
-xwp inp 0 cparasitic c=10f
-xwn inn 0 cparasitic c=10f
+* fine comparator
+* cycle k samples at pin edge k; the inputs move 0.3 ns before the middle of the reset phase
+*   k    0      1      2      3      4      5      6
+*   CM   cmf1   cmf1   cmf1   cmf2   cmf2   cmf3   cmf3
+*   vd   -vid   +vid   -vid   +vid   -vid   +vid   -vid
+vfp   fsp    0      pwl(0 {cmf1-vid/2} 4.7n {cmf1-vid/2} 4.8n {cmf1+vid/2} 9.7n {cmf1+vid/2}
++                   9.8n {cmf1-vid/2} 14.7n {cmf1-vid/2} 14.8n {cmf2+vid/2} 19.7n {cmf2+vid/2}
++                   19.8n {cmf2-vid/2} 24.7n {cmf2-vid/2} 24.8n {cmf3+vid/2} 29.7n {cmf3+vid/2}
++                   29.8n {cmf3-vid/2})
+vfn   fsn    0      pwl(0 {cmf1+vid/2} 4.7n {cmf1+vid/2} 4.8n {cmf1-vid/2} 9.7n {cmf1-vid/2}
++                   9.8n {cmf1+vid/2} 14.7n {cmf1+vid/2} 14.8n {cmf2-vid/2} 19.7n {cmf2-vid/2}
++                   19.8n {cmf2+vid/2} 24.7n {cmf2+vid/2} 24.8n {cmf3-vid/2} 29.7n {cmf3-vid/2}
++                   29.8n {cmf3+vid/2})
+rfp   fsp    finp   {rring}
+rfn   fsn    finn   {rring}
+xwfp  finp   0      cparasitic  c=10f
+xwfn  finn   0      cparasitic  c=10f
+xf    finp   finn   ckc    fq   fqb   vddf  0  comparator_fine
+* Q: one flip-flop input and 5 fF of wire; QB: wire only
+xlfq  fq     0      cparasitic  c=8f
+xlfqb fqb    0      cparasitic  c=3f
 
-xdut inp inn ckc q qb vddc 0 comparator
-* Q: one sg13g2 flip-flop D input (about 2-3 fF) plus 5 fF of wire; QB: wire only
-xlq  q  0 cparasitic c=8f
-xlqb qb 0 cparasitic c=3f
+* coarse comparator
+* the same sequence at cmc1, cmc2, cmc3
+vcp   csp    0      pwl(0 {cmc1-vid/2} 4.7n {cmc1-vid/2} 4.8n {cmc1+vid/2} 9.7n {cmc1+vid/2}
++                   9.8n {cmc1-vid/2} 14.7n {cmc1-vid/2} 14.8n {cmc2+vid/2} 19.7n {cmc2+vid/2}
++                   19.8n {cmc2-vid/2} 24.7n {cmc2-vid/2} 24.8n {cmc3+vid/2} 29.7n {cmc3+vid/2}
++                   29.8n {cmc3-vid/2})
+vcn   csn    0      pwl(0 {cmc1+vid/2} 4.7n {cmc1+vid/2} 4.8n {cmc1-vid/2} 9.7n {cmc1-vid/2}
++                   9.8n {cmc1+vid/2} 14.7n {cmc1+vid/2} 14.8n {cmc2-vid/2} 19.7n {cmc2-vid/2}
++                   19.8n {cmc2+vid/2} 24.7n {cmc2+vid/2} 24.8n {cmc3-vid/2} 29.7n {cmc3-vid/2}
++                   29.8n {cmc3+vid/2})
+rcp   csp    cinp   {rstr}
+rcn   csn    cinn   {rstr}
+xwcp  cinp   0      cparasitic  c=10f
+xwcn  cinn   0      cparasitic  c=10f
+xc    cinp   cinn   ckc    cq   cqb   vddc  0  comparator_coarse
+xlcq  cq     0      cparasitic  c=8f
+xlcqb cqb    0      cparasitic  c=3f
 
-.save v(ckc) v(ckd) v(clk) v(q) v(inp) v(inn) v(sp) v(sn) i(vdd) i(vddc)
+* input capacitance
+* twin comparators at cmf2 and cmc2, vd = +vdx, fed through 100 Ohm; INP of twin a steps by
+* vstep in the reset phase (20.5 ns) and again after the decision and its self-timed reset
+* (23.9 ns, CLK still high); the difference of the charge drawn by the twins over each step,
+* over vstep, is the input capacitance (vdx is large so that both twins decide alike)
+vxfa  xfpa   0      pwl(0 {cmf2+vdx/2} 20.5n {cmf2+vdx/2} 20.52n {cmf2+vdx/2+vstep}
++                   23.9n {cmf2+vdx/2+vstep} 23.92n {cmf2+vdx/2+2*vstep})
+vxfb  xfpb   0      {cmf2+vdx/2}
+vxfn  xfn    0      {cmf2-vdx/2}
+rxfa  xfpa   xfia   100
+rxfb  xfpb   xfib   100
+rxfna xfn    xfina  100
+rxfnb xfn    xfinb  100
+xfa   xfia   xfina  ckc    xfqa  xfqba  vddx  0  comparator_fine
+xfb   xfib   xfinb  ckc    xfqb  xfqbb  vddx  0  comparator_fine
+vxca  xcpa   0      pwl(0 {cmc2+vdx/2} 20.5n {cmc2+vdx/2} 20.52n {cmc2+vdx/2+vstep}
++                   23.9n {cmc2+vdx/2+vstep} 23.92n {cmc2+vdx/2+2*vstep})
+vxcb  xcpb   0      {cmc2+vdx/2}
+vxcn  xcn    0      {cmc2-vdx/2}
+rxca  xcpa   xcia   100
+rxcb  xcpb   xcib   100
+rxcna xcn    xcina  100
+rxcnb xcn    xcinb  100
+xca   xcia   xcina  ckc    xcqa  xcqba  vddx  0  comparator_coarse
+xcb   xcib   xcinb  ckc    xcqb  xcqbb  vddx  0  comparator_coarse
+
+.save v(ckc) v(ckd) v(clk) v(fq) v(cq) v(finp) v(finn) v(fsp) v(fsn) v(cinp) v(cinn) v(csp) v(csn)
++ i(vdd) i(vddf) i(vddc) i(vxfa) i(vxfb) i(vxca) i(vxcb)
 .tran 10p 37n 0 20p
 
-* decision times (cycle k: pin edge at 2.025 + 5k ns; window opens 0.5 ns before it)
-.meas tran td_p060 trig v(ckc) val={vdd/2} rise=1 td=6.5n  targ v(q) val={vdd/2} rise=1 td=6.5n
-.meas tran td_n060 trig v(ckc) val={vdd/2} rise=1 td=11.5n targ v(q) val={vdd/2} fall=1 td=11.5n
-.meas tran td_p080 trig v(ckc) val={vdd/2} rise=1 td=16.5n targ v(q) val={vdd/2} rise=1 td=16.5n
-.meas tran td_n080 trig v(ckc) val={vdd/2} rise=1 td=21.5n targ v(q) val={vdd/2} fall=1 td=21.5n
-.meas tran td_phi trig v(ckc) val={vdd/2} rise=1 td=26.5n targ v(q) val={vdd/2} rise=1 td=26.5n
-.meas tran td_nhi trig v(ckc) val={vdd/2} rise=1 td=31.5n targ v(q) val={vdd/2} fall=1 td=31.5n
-.meas tran td_p060_ns param='td_p060*1e9'
-.meas tran td_n060_ns param='td_n060*1e9'
-.meas tran td_p080_ns param='td_p080*1e9'
-.meas tran td_n080_ns param='td_n080*1e9'
-.meas tran td_phi_ns param='td_phi*1e9'
-.meas tran td_nhi_ns param='td_nhi*1e9'
-.meas tran comp_td_ns param='max(max(max(td_p060_ns,td_n060_ns),max(td_p080_ns,td_n080_ns)),max(td_phi_ns,td_nhi_ns))'
+* decision times
+* CKC rising (50 %) to Q valid (50 %); the window of cycle k opens 0.5 ns before pin edge k
+.meas tran tf1 trig v(ckc) val={vdd/2} rise=1 td=6.5n  targ v(fq) val={vdd/2} rise=1 td=6.5n
+.meas tran tf2 trig v(ckc) val={vdd/2} rise=1 td=11.5n targ v(fq) val={vdd/2} fall=1 td=11.5n
+.meas tran tf3 trig v(ckc) val={vdd/2} rise=1 td=16.5n targ v(fq) val={vdd/2} rise=1 td=16.5n
+.meas tran tf4 trig v(ckc) val={vdd/2} rise=1 td=21.5n targ v(fq) val={vdd/2} fall=1 td=21.5n
+.meas tran tf5 trig v(ckc) val={vdd/2} rise=1 td=26.5n targ v(fq) val={vdd/2} rise=1 td=26.5n
+.meas tran tf6 trig v(ckc) val={vdd/2} rise=1 td=31.5n targ v(fq) val={vdd/2} fall=1 td=31.5n
+.meas tran tc1 trig v(ckc) val={vdd/2} rise=1 td=6.5n  targ v(cq) val={vdd/2} rise=1 td=6.5n
+.meas tran tc2 trig v(ckc) val={vdd/2} rise=1 td=11.5n targ v(cq) val={vdd/2} fall=1 td=11.5n
+.meas tran tc3 trig v(ckc) val={vdd/2} rise=1 td=16.5n targ v(cq) val={vdd/2} rise=1 td=16.5n
+.meas tran tc4 trig v(ckc) val={vdd/2} rise=1 td=21.5n targ v(cq) val={vdd/2} fall=1 td=21.5n
+.meas tran tc5 trig v(ckc) val={vdd/2} rise=1 td=26.5n targ v(cq) val={vdd/2} rise=1 td=26.5n
+.meas tran tc6 trig v(ckc) val={vdd/2} rise=1 td=31.5n targ v(cq) val={vdd/2} fall=1 td=31.5n
+.meas tran fine_td_ns param='1e9*max(max(max(tf1,tf2),max(tf3,tf4)),max(tf5,tf6))'
+.meas tran coarse_td_ns param='1e9*max(max(max(tc1,tc2),max(tc3,tc4)),max(tc5,tc6))'
+.meas tran comp_td_ns param='max(fine_td_ns,coarse_td_ns)'
 
-* Q just after CKC falls (pin falls at 4.525 + 5k ns) and at the end of the reset phase
-.meas tran qc1 find v(q) at=9.75n
-.meas tran qh1 find v(q) at=11.9n
-.meas tran qc2 find v(q) at=14.75n
-.meas tran qh2 find v(q) at=16.9n
-.meas tran qc3 find v(q) at=19.75n
-.meas tran qh3 find v(q) at=21.9n
-.meas tran qc4 find v(q) at=24.75n
-.meas tran qh4 find v(q) at=26.9n
-.meas tran qc5 find v(q) at=29.75n
-.meas tran qh5 find v(q) at=31.9n
-.meas tran qc6 find v(q) at=34.75n
-.meas tran qh6 find v(q) at=36.9n
-.meas tran comp_errors param='(min(qc1,qh1) < vdd/2) + (max(qc2,qh2) > vdd/2) + (min(qc3,qh3) < vdd/2)
-+ + (max(qc4,qh4) > vdd/2) + (min(qc5,qh5) < vdd/2) + (max(qc6,qh6) > vdd/2)'
+* decisions
+* Q just after CKC falls (where the encoder captures) and at the end of the reset phase
+.meas tran f1a find v(fq) at=9.75n
+.meas tran f1b find v(fq) at=11.9n
+.meas tran f2a find v(fq) at=14.75n
+.meas tran f2b find v(fq) at=16.9n
+.meas tran f3a find v(fq) at=19.75n
+.meas tran f3b find v(fq) at=21.9n
+.meas tran f4a find v(fq) at=24.75n
+.meas tran f4b find v(fq) at=26.9n
+.meas tran f5a find v(fq) at=29.75n
+.meas tran f5b find v(fq) at=31.9n
+.meas tran f6a find v(fq) at=34.75n
+.meas tran f6b find v(fq) at=36.9n
+.meas tran c1a find v(cq) at=9.75n
+.meas tran c1b find v(cq) at=11.9n
+.meas tran c2a find v(cq) at=14.75n
+.meas tran c2b find v(cq) at=16.9n
+.meas tran c3a find v(cq) at=19.75n
+.meas tran c3b find v(cq) at=21.9n
+.meas tran c4a find v(cq) at=24.75n
+.meas tran c4b find v(cq) at=26.9n
+.meas tran c5a find v(cq) at=29.75n
+.meas tran c5b find v(cq) at=31.9n
+.meas tran c6a find v(cq) at=34.75n
+.meas tran c6b find v(cq) at=36.9n
+.meas tran comp_errors param='(min(f1a,f1b) < vdd/2) + (max(f2a,f2b) > vdd/2) + (min(f3a,f3b) < vdd/2)
++ + (max(f4a,f4b) > vdd/2) + (min(f5a,f5b) < vdd/2) + (max(f6a,f6b) > vdd/2)
++ + (min(c1a,c1b) < vdd/2) + (max(c2a,c2b) > vdd/2) + (min(c3a,c3b) < vdd/2)
++ + (max(c4a,c4b) > vdd/2) + (min(c5a,c5b) < vdd/2) + (max(c6a,c6b) > vdd/2)'
 
-* energy per cycle of the comparator, two cycles (one rise and one fall of Q) per common mode
-.meas tran i060 avg i(vddc) from=6.5n  to=16.5n
-.meas tran i080 avg i(vddc) from=16.5n to=26.5n
-.meas tran ihi avg i(vddc) from=26.5n to=36.5n
-.meas tran e060_fj param='-i060*vdd*5e-9*1e15'
-.meas tran e080_fj param='-i080*vdd*5e-9*1e15'
-.meas tran ehi_fj param='-ihi*vdd*5e-9*1e15'
-.meas tran comp_energy_fj param='max(max(e060_fj,e080_fj),ehi_fj)'
+* energy
+* per cycle from each comparator's own supply, two cycles (Q rises and falls) per common mode
+.meas tran if1 avg i(vddf) from=6.5n  to=16.5n
+.meas tran if2 avg i(vddf) from=16.5n to=26.5n
+.meas tran if3 avg i(vddf) from=26.5n to=36.5n
+.meas tran ic1 avg i(vddc) from=6.5n  to=16.5n
+.meas tran ic2 avg i(vddc) from=16.5n to=26.5n
+.meas tran ic3 avg i(vddc) from=26.5n to=36.5n
+.meas tran fine_energy_fj param='-1e15*vdd*5e-9*min(min(if1,if2),if3)'
+.meas tran coarse_energy_fj param='-1e15*vdd*5e-9*min(min(ic1,ic2),ic3)'
 
-* kickback at CM 0.8 V (cycles 3 and 4)
-.meas tran kp max par('v(inp)-v(sp)') from=16.5n to=26.5n
-.meas tran kn min par('v(inp)-v(sp)') from=16.5n to=26.5n
-.meas tran kdp max par('v(inp)-v(inn)-v(sp)+v(sn)') from=16.5n to=26.5n
-.meas tran kdn min par('v(inp)-v(inn)-v(sp)+v(sn)') from=16.5n to=26.5n
-.meas tran kick_pos_mv param='kp*1e3'
-.meas tran kick_neg_mv param='kn*1e3'
-.meas tran kick_dm_mv param='max(kdp,-kdn)*1e3'
+* kick
+* differential and common-mode excursion of the input from its source, from CKC rising (about
+* 0.1 ns after the pin edge) to 1 ns later: the first 200 ps, the rest of the evaluation and
+* the self-timed reset; differential in cycles 1 to 6, common mode in cycle 3
+.meas tran kf1p max par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=7.125n  to=8.125n
+.meas tran kf1n min par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=7.125n  to=8.125n
+.meas tran kf2p max par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=12.125n to=13.125n
+.meas tran kf2n min par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=12.125n to=13.125n
+.meas tran kf3p max par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=17.125n to=18.125n
+.meas tran kf3n min par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=17.125n to=18.125n
+.meas tran kf4p max par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=22.125n to=23.125n
+.meas tran kf4n min par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=22.125n to=23.125n
+.meas tran kf5p max par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=27.125n to=28.125n
+.meas tran kf5n min par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=27.125n to=28.125n
+.meas tran kf6p max par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=32.125n to=33.125n
+.meas tran kf6n min par('v(finp)-v(finn)-v(fsp)+v(fsn)') from=32.125n to=33.125n
+.meas tran kc1p max par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=7.125n  to=8.125n
+.meas tran kc1n min par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=7.125n  to=8.125n
+.meas tran kc2p max par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=12.125n to=13.125n
+.meas tran kc2n min par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=12.125n to=13.125n
+.meas tran kc3p max par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=17.125n to=18.125n
+.meas tran kc3n min par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=17.125n to=18.125n
+.meas tran kc4p max par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=22.125n to=23.125n
+.meas tran kc4n min par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=22.125n to=23.125n
+.meas tran kc5p max par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=27.125n to=28.125n
+.meas tran kc5n min par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=27.125n to=28.125n
+.meas tran kc6p max par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=32.125n to=33.125n
+.meas tran kc6n min par('v(cinp)-v(cinn)-v(csp)+v(csn)') from=32.125n to=33.125n
+.meas tran fine_kick_dm_mv param='1e3*max(max(max(max(kf1p,-kf1n),max(kf2p,-kf2n)),max(max(kf3p,-kf3n),max(kf4p,-kf4n))),max(max(kf5p,-kf5n),max(kf6p,-kf6n)))'
+.meas tran coarse_kick_dm_mv param='1e3*max(max(max(max(kc1p,-kc1n),max(kc2p,-kc2n)),max(max(kc3p,-kc3n),max(kc4p,-kc4n))),max(max(kc5p,-kc5n),max(kc6p,-kc6n)))'
+.meas tran kick_dm_mv param='max(fine_kick_dm_mv,coarse_kick_dm_mv)'
+.meas tran kfcp max par('(v(finp)+v(finn)-v(fsp)-v(fsn))/2') from=17.125n to=18.125n
+.meas tran kfcn min par('(v(finp)+v(finn)-v(fsp)-v(fsn))/2') from=17.125n to=18.125n
+.meas tran fine_kick_cm_mv param='1e3*max(kfcp,-kfcn)'
+.meas tran kccp max par('(v(cinp)+v(cinn)-v(csp)-v(csn))/2') from=17.125n to=18.125n
+.meas tran kccn min par('(v(cinp)+v(cinn)-v(csp)-v(csn))/2') from=17.125n to=18.125n
+.meas tran coarse_kick_cm_mv param='1e3*max(kccp,-kccn)'
+
+* input capacitance
+* charge drawn over 0.5 ns from each step, twin a less twin b
+.meas tran qfa1 integ i(vxfa) from=20.45n to=20.95n
+.meas tran qfb1 integ i(vxfb) from=20.45n to=20.95n
+.meas tran qfa2 integ i(vxfa) from=23.85n to=24.35n
+.meas tran qfb2 integ i(vxfb) from=23.85n to=24.35n
+.meas tran qca1 integ i(vxca) from=20.45n to=20.95n
+.meas tran qcb1 integ i(vxcb) from=20.45n to=20.95n
+.meas tran qca2 integ i(vxca) from=23.85n to=24.35n
+.meas tran qcb2 integ i(vxcb) from=23.85n to=24.35n
+.meas tran fine_cin_track_ff param='-1e15*(qfa1-qfb1)/vstep'
+.meas tran fine_cin_decided_ff param='-1e15*(qfa2-qfb2)/vstep'
+.meas tran coarse_cin_track_ff param='-1e15*(qca1-qcb1)/vstep'
+.meas tran coarse_cin_decided_ff param='-1e15*(qca2-qcb2)/vstep'
+.meas tran comp_cin_ff param='max(max(fine_cin_track_ff,fine_cin_decided_ff),max(coarse_cin_track_ff,coarse_cin_decided_ff))'
 
 * clock buffer
 .meas tran tr_c trig v(ckc) val={0.1*vdd} rise=2 targ v(ckc) val={0.9*vdd} rise=2
 .meas tran tf_c trig v(ckc) val={0.9*vdd} fall=2 targ v(ckc) val={0.1*vdd} fall=2
-.meas tran tr_d trig v(ckd) val={0.1*vdd} rise=2 targ v(ckd) val={0.9*vdd} rise=2
-.meas tran tf_d trig v(ckd) val={0.9*vdd} fall=2 targ v(ckd) val={0.1*vdd} fall=2
-.meas tran dl_c trig v(clk) val={vdd/2} rise=2 targ v(ckc) val={vdd/2} rise=2
-.meas tran dl_d trig v(clk) val={vdd/2} rise=2 targ v(ckd) val={vdd/2} rise=2
+.meas tran dl_c trig v(clk)  val={vdd/2}  rise=2 targ v(ckc) val={vdd/2}     rise=2
+.meas tran dl_d trig v(clk)  val={vdd/2}  rise=2 targ v(ckd) val={vdd/2}     rise=2
 .meas tran ibuf avg i(vdd) from=6.5n to=36.5n
 .meas tran ckc_rise_ps param='tr_c*1e12'
 .meas tran ckc_fall_ps param='tf_c*1e12'
-.meas tran ckd_rise_ps param='tr_d*1e12'
-.meas tran ckd_fall_ps param='tf_d*1e12'
 .meas tran ckc_delay_ps param='dl_c*1e12'
 .meas tran ckd_delay_ps param='dl_d*1e12'
 .meas tran clkbuf_uw param='-ibuf*vdd*1e6'

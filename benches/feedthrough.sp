@@ -15,23 +15,14 @@
 * linear effect) and prints what is left, split into the part that reverses between rising and
 * falling input (ft_thresh_*, the distortion) and the common part, and the ladder taps' ripple.
 .include ../cells/preproc.spice
+.include common.sp
 .param vdd=1.2
 .param fin=24.8046875e6
 .param vpk=0.2417
-vsup vdd 0 {vdd}
-* reference: 25 uA through each 50 Ohm source costs 1.25 mV, added here so the pins read 0.96/0.64 V
-vrt vrt_s 0 0.96125
-rrt vrt_s vrt 50
-vrb vrb_s 0 0.63875
-rrb vrb_s vrb 50
-* input: vd is a sine in the transient and the swept DC value in the .dc; legs through 1 kOhm / 200 fF
+* input: vd is a sine in the transient and the swept value in the .dc
 vd vd 0 dc 0 sin(0 {vpk} {fin})
 bp inp_s 0 v = 0.8 + v(vd)/2
 bn inn_s 0 v = 0.8 - v(vd)/2
-rsp inp_s vinp 1k
-rsn inn_s vinn 1k
-csp vinp 0 200f
-csn vinn 0 200f
 xdut vinp vinn vrt vrb
 + s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n
 + s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n

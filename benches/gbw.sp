@@ -1,72 +1,70 @@
-* umafold gain-bandwidth bench (R6): DC gain and -3 dB pole of each node kind of the preprocessor
-* Each node is measured at its own zero crossing, from the input pins: H = v(node P - N) / v(VINP - VINN),
-* with the 1 kOhm / 200 fF source network in place (its pole is outside H). Node kinds:
-*   preamp output A10 (preamp k = 36, vd = +32 mV)      string midpoint A9 = coarse input C32 (k = 32, vd = 0)
-*   folded node S0 (F0 at k = 32, vd = 0)               ring taps S1 (k = 33, vd = +8 mV), S2 (k = 34, +16 mV)
-* Loads: each fine signal and each coarse input carries a comparator input of about 15 fF, stood in
-* here by the kit's cparasitic (the comparator cell is not in this deck).
-* Prints gain_<kind> (V/V from vd) and f3db_<kind>_mhz.
+* umafold gain-bandwidth bench
+* ------------------------------------------------------------------------------------------
+* gbw.sp: gain and pole of each node kind at its own crossing
+* ------------------------------------------------------------------------------------------
+* H = v(node P - N) / v(VINP - VINN) at the pins, so the source network's pole is outside H.
+* Node kinds: preamp output A10 (k = 36), string midpoint B9 (k = 32), its delayed copy the coarse
+* input C32, folder cascode source X of F0 (k = 32), folded node F0 (k = 32), ring taps S1 (k = 33)
+* and S2 (k = 34).
+* The comparator inputs are stood in by 18 fF of the kit's cparasitic.
 .include ../cells/preproc.spice
-vsup vdd 0 {vdd}
-vrt vrt_s 0 0.96125
-rrt vrt_s vrt 50
-vrb vrb_s 0 0.63875
-rrb vrb_s vrb 50
+.include common.sp
+.param vdd=1.2
+
+* small-signal source at a 0.8 V common mode
 vsp inp_s 0 dc 0.8 ac 0.5
 vsn inn_s 0 dc 0.8 ac 0.5 180
-rsp inp_s vinp 1k
-rsn inn_s vinn 1k
-csp vinp 0 200f
-csn vinn 0 200f
 xdut vinp vinn vrt vrb
 + s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n
 + s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n
 + c16p c16n c32p c32n c48p c48n vdd 0 preproc
-* comparator inputs, about 15 fF each: 16 fine, 3 coarse
-xl0p s0p 0 cparasitic c=15f
-xl0n s0n 0 cparasitic c=15f
-xl1p s1p 0 cparasitic c=15f
-xl1n s1n 0 cparasitic c=15f
-xl2p s2p 0 cparasitic c=15f
-xl2n s2n 0 cparasitic c=15f
-xl3p s3p 0 cparasitic c=15f
-xl3n s3n 0 cparasitic c=15f
-xl4p s4p 0 cparasitic c=15f
-xl4n s4n 0 cparasitic c=15f
-xl5p s5p 0 cparasitic c=15f
-xl5n s5n 0 cparasitic c=15f
-xl6p s6p 0 cparasitic c=15f
-xl6n s6n 0 cparasitic c=15f
-xl7p s7p 0 cparasitic c=15f
-xl7n s7n 0 cparasitic c=15f
-xl8p s8p 0 cparasitic c=15f
-xl8n s8n 0 cparasitic c=15f
-xl9p s9p 0 cparasitic c=15f
-xl9n s9n 0 cparasitic c=15f
-xl10p s10p 0 cparasitic c=15f
-xl10n s10n 0 cparasitic c=15f
-xl11p s11p 0 cparasitic c=15f
-xl11n s11n 0 cparasitic c=15f
-xl12p s12p 0 cparasitic c=15f
-xl12n s12n 0 cparasitic c=15f
-xl13p s13p 0 cparasitic c=15f
-xl13n s13n 0 cparasitic c=15f
-xl14p s14p 0 cparasitic c=15f
-xl14n s14n 0 cparasitic c=15f
-xl15p s15p 0 cparasitic c=15f
-xl15n s15n 0 cparasitic c=15f
-xk16p c16p 0 cparasitic c=15f
-xk16n c16n 0 cparasitic c=15f
-xk32p c32p 0 cparasitic c=15f
-xk32n c32n 0 cparasitic c=15f
-xk48p c48p 0 cparasitic c=15f
-xk48n c48n 0 cparasitic c=15f
+
+* comparator inputs
+* 18 fF each, the most that a fine comparator may show while tracking
+xl0p s0p 0 cparasitic c=18f
+xl0n s0n 0 cparasitic c=18f
+xl1p s1p 0 cparasitic c=18f
+xl1n s1n 0 cparasitic c=18f
+xl2p s2p 0 cparasitic c=18f
+xl2n s2n 0 cparasitic c=18f
+xl3p s3p 0 cparasitic c=18f
+xl3n s3n 0 cparasitic c=18f
+xl4p s4p 0 cparasitic c=18f
+xl4n s4n 0 cparasitic c=18f
+xl5p s5p 0 cparasitic c=18f
+xl5n s5n 0 cparasitic c=18f
+xl6p s6p 0 cparasitic c=18f
+xl6n s6n 0 cparasitic c=18f
+xl7p s7p 0 cparasitic c=18f
+xl7n s7n 0 cparasitic c=18f
+xl8p s8p 0 cparasitic c=18f
+xl8n s8n 0 cparasitic c=18f
+xl9p s9p 0 cparasitic c=18f
+xl9n s9n 0 cparasitic c=18f
+xl10p s10p 0 cparasitic c=18f
+xl10n s10n 0 cparasitic c=18f
+xl11p s11p 0 cparasitic c=18f
+xl11n s11n 0 cparasitic c=18f
+xl12p s12p 0 cparasitic c=18f
+xl12n s12n 0 cparasitic c=18f
+xl13p s13p 0 cparasitic c=18f
+xl13n s13n 0 cparasitic c=18f
+xl14p s14p 0 cparasitic c=18f
+xl14n s14n 0 cparasitic c=18f
+xl15p s15p 0 cparasitic c=18f
+xl15n s15n 0 cparasitic c=18f
+xk16p c16p 0 cparasitic c=18f
+xk16n c16n 0 cparasitic c=18f
+xk32p c32p 0 cparasitic c=18f
+xk32n c32n 0 cparasitic c=18f
+xk48p c48p 0 cparasitic c=18f
+xk48n c48n 0 cparasitic c=18f
 .control
 * kind, vd at its zero crossing, and the node pair
-set kinds = ( preamp mid folded tap1 tap2 )
-set vds = ( 0.032 0 0 0.008 0.016 )
-set nps = ( xdut.a10p c32p s0p s1p s2p )
-set nns = ( xdut.a10n c32n s0n s1n s2n )
+set kinds = ( preamp mid coarse xnode folded tap1 tap2 )
+set vds = ( 0.032 0 0 0 0 0.008 0.016 )
+set nps = ( xdut.a10p xdut.b9p c32p xdut.xf0.xp xdut.fd0p s1p s2p )
+set nns = ( xdut.a10n xdut.b9n c32n xdut.xf0.xn xdut.fd0n s1n s2n )
 let i = 1
 foreach kind $kinds
   set ii = $&i

@@ -1,29 +1,23 @@
-* umafold power bench: the whole macro (analog core and the encoder as kit standard cells from its
-* synthesised netlist) converting a coherent sine at 200 MS/s.
-* fin = 3/32 x 200 MHz = 18.75 MHz at -0.5 dBFS (241.7 mV of vd), 8 cycles to settle, then power
-* averaged over 32 cycles from VDD and from the reference sources VRT and VRB (whose net is the ladder's).
-* Clock: VDD swing, 50 ps edges, 50 Ohm source; reset released after 2 cycles.
+* umafold power bench
+* ------------------------------------------------------------------------------------------
+* power.sp: whole macro converting a coherent sine, encoder as kit cells
+* ------------------------------------------------------------------------------------------
+* The sine is 1/16 x 200 MHz at -0.5 dBFS. Power is averaged over 16 cycles, one period of the
+* sine, after 8 to settle, from VDD and from the reference sources, whose net is the ladder's.
 .include ../cells/adc.spice
+.include common.sp
 .param vdd=1.2
 .param tclk=5n
 * KLU and reltol 1e-3 (the sign-off options set 1e-4): 1.7x faster on this transient, whose figure
 * is an average supply current; the DC benches keep 1e-4
 .option klu reltol=1e-3
-vsup vdd 0 {vdd}
-vrt vrt_s 0 0.96125
-rrt vrt_s vrt 50
-vrb vrb_s 0 0.63875
-rrb vrb_s vrb 50
 vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 10n 0 10.05n {vdd})
 rrst rst_s rst_n 50
-vsp inp_s 0 sin(0.8 0.12085 18.75meg 0 0 0)
-vsn inn_s 0 sin(0.8 -0.12085 18.75meg 0 0 0)
-rsp inp_s vinp 1k
-rsn inn_s vinn 1k
-csp vinp 0 200f
-csn vinn 0 200f
+* sine: 241.7 mV peak of vd at 12.5 MHz
+vsp inp_s 0 sin(0.8 0.12085 12.5meg 0 0 0)
+vsn inn_s 0 sin(0.8 -0.12085 12.5meg 0 0 0)
 xdut vdd 0 vinp vinn vrt vrb clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 umafold_adc
 * DOUT loads: one standard-cell input and a short wire each
 cl0 dout0 0 5f
@@ -33,10 +27,10 @@ cl3 dout3 0 5f
 cl4 dout4 0 5f
 cl5 dout5 0 5f
 .save i(vsup) i(vrt) i(vrb) v(vrt_s) v(vrb_s) v(vdd)
-.tran 50p 200n
-.meas tran i_vdd avg i(vsup) from=40n to=200n
-.meas tran i_vrt avg i(vrt) from=40n to=200n
-.meas tran i_vrb avg i(vrb) from=40n to=200n
+.tran 50p 120n
+.meas tran i_vdd avg i(vsup) from=40n to=120n
+.meas tran i_vrt avg i(vrt) from=40n to=120n
+.meas tran i_vrb avg i(vrb) from=40n to=120n
 .meas tran p_vdd_mw param='-i_vdd*vdd*1e3'
 .meas tran p_ref_mw param='-(i_vrt*0.96125 + i_vrb*0.63875)*1e3'
 .meas tran p_mw param='p_vdd_mw + p_ref_mw'

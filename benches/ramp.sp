@@ -1,31 +1,24 @@
-* umafold ramp bench: the whole circuit converting a 256-cycle full-scale ramp at 200 MS/s
-* The analog core is transistors (preprocessor, 19 StrongARM comparators, clock buffer); the encoder
-* (rtl/encoder.sv) runs in Icarus through d_cosim, with its input loads as capacitors.
-* vd ramps from -260 to +260 mV over 256 clock cycles (about 0.25 LSB a sample) after 20 ns at
-* -260 mV; each leg through 1 kOhm with 200 fF at the pin. Clock: VDD swing, 50 ps edges, 50 Ohm;
-* RST_N released at 10 ns. DOUT is written to ramp.txt and read at every falling clock edge (DOUT
-* moves after the rising ones) by measure.codes: codes_hit, code_decreases, code_errors.
+* umafold ramp bench
+* ------------------------------------------------------------------------------------------
+* ramp.sp: whole circuit converting a 256-cycle full-scale ramp
+* ------------------------------------------------------------------------------------------
+* The encoder runs in Icarus through d_cosim with its input pins as capacitors. measure.codes
+* reads DOUT at every falling clock edge, since DOUT moves after the rising ones.
 .include ../cells/analog.spice
+.include common.sp
 .param vdd=1.2
 .param tclk=5n
-* KLU and reltol 1e-3 (the sign-off options set 1e-4): 1.7x faster on this transient, whose figures
-* are codes; the DC benches keep 1e-4
+* solver
+* KLU and reltol 1e-3 over the sign-off options, since the figures are codes; 3e-3 was faster
+* but stopped at slow after 75 ns on a time step too small, the matrix singular at ring tap S6N
 .option klu reltol=1e-3
-vsup vdd 0 {vdd}
-vrt vrt_s 0 0.96125
-rrt vrt_s vrt 50
-vrb vrb_s 0 0.63875
-rrb vrb_s vrb 50
 vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 10n 0 10.05n {vdd})
 rrst rst_s rst_n 50
+* ramp: vd from -260 to +260 mV over 256 cycles after 20 ns at -260 mV
 vsp inp_s 0 pwl(0 0.67 20n 0.67 1300n 0.93)
 vsn inn_s 0 pwl(0 0.93 20n 0.93 1300n 0.67)
-rsp inp_s vinp 1k
-rsn inn_s vinn 1k
-csp vinp 0 200f
-csn vinn 0 200f
 xdut vinp vinn vrt vrb clk
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + coarse0 coarse1 coarse2 ckd vdd 0 umafold_analog
@@ -72,7 +65,10 @@ cl4 dout4 0 5f
 cl5 dout5 0 5f
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 .control
-tran 100p 1320n
+* ngspice drops trtol to 1 whenever an XSPICE device is present, which doubles the time points;
+* the encoder bridges are digital, so the analog part keeps the default of 7
+set xtrtol=7
+tran 500p 1320n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)

@@ -1,33 +1,75 @@
 #!/usr/bin/env bash
-# umafold sigma bench (a command, run once for each mismatch sample by signoff): the static sweep
-# of the preprocessor (benches/static.sp) and the offset run of 16 separately drawn fine
-# comparators (benches/comp_offset.sp), both under this sample's mismatch ($SIGNOFF_HEADER), then
-# measure.sigma adds each comparator's offset over its local slope to its four transitions and
-# prints tl_sigma_mv (and the preprocessor's and the comparators' terms apart, for the notes).
-# The comparators' common mode is the ring's at the crossings: VDD - 0.2 V (the folder loads'
-# standing drop, cells/folder.spice).
+# ------------------------------------------------------------------------------------------
+# sigma.sh: transition-level sigma of one mismatch sample
+# ------------------------------------------------------------------------------------------
 set -euo pipefail
 dir="$SIGNOFF_DIR"
 root="$(pwd)"
-# deck = header + leaf cells + the bench's body, with its own vdd replaced by the corner's
+
+# breakdown groups: schematic leaves with mismatch on one group alone
+# Only the first ten samples carry the breakdown, which costs five more sweeps a sample; its
+# figures are means over those ten.
+breakdown_samples=10
+leaves=(cells/ladder.spice cells/bias.spice cells/preamp.spice cells/string.spice
+        cells/folder.spice cells/ring.spice)
+groups=(
+  "preamps        preamp:.*"
+  "folder_pairs   folder:xm[0-9]+[ab]"
+  "folder_sources folder:x(t[0-9]+|r[0-9]+|s[pn][0-9]+)"
+  "other          folder:x(c[pn]|r[pn]) ladder:.* string:.* ring:.* bias:.*"
+)
+
+# deck: header, cells, then the bench body with its own vdd and output file replaced
 make_deck() {
-  local body="$1" out="$2" extra="$3"
+  local body="$1" out="$2" cells="$3" table="$4" extra="$5"
   { echo "* $(basename "$body") for sigma at $SIGNOFF_CORNER, sample $SIGNOFF_SEED"
     echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e "s#^\.include \.\./#.include $root/#" -e "s#^\.param vdd=.*#.param vdd=$SIGNOFF_VDD#" \
+    echo ".include $cells"
+    sed -e '1d' -e "s#^\.include \.\./#.include $root/#" -e "s#^\.include common.sp#.include $root/benches/common.sp#" \
+        -e "s#^\.param vdd=.*#.param vdd=$SIGNOFF_VDD#" -e "s#wrdata static.txt#wrdata $table#" \
         -e "/^\.end$/d" "$body"
     echo "$extra"
     echo ".end"; } > "$dir/$out"
 }
-make_deck benches/static.sp sigma_static.sp ""
-make_deck benches/comp_offset.sp sigma_comp.sp ".param cm={vdd-0.2}"
-cd "$dir"
-for deck in sigma_static sigma_comp; do
-  if ! ngspice -b "$deck.sp" > "$deck.log" 2>&1; then
-    echo "sigma: ngspice failed on $deck.sp; see $dir/$deck.log" >&2
+
+run_deck() {
+  if ! (cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2>&1); then
+    echo "sigma: ngspice failed on $1.sp; see $dir/$1.log" >&2
     exit 1
   fi
+}
+
+# whole sample: every device with its mismatch
+make_deck benches/static.sp sigma_static.sp "$SIGNOFF_NETLIST" static.txt ""
+run_deck sigma_static
+cm=$(sed -n 's/^fine_cm_v *= *\([-0-9.eE+]*\).*/\1/p' "$dir/sigma_static.log" | tail -1)
+[ -n "$cm" ] || { echo "sigma: no fine_cm_v in $dir/sigma_static.log" >&2; exit 1; }
+
+# fine comparators at the common mode that this sample's preprocessor gives
+make_deck benches/comp_offset.sp sigma_comp.sp "$SIGNOFF_NETLIST" none ".param cm=$cm"
+run_deck sigma_comp
+
+echo "fine_cm_v = $cm"
+if [ "$SIGNOFF_SEED" -gt "$breakdown_samples" ]; then
+  python3 -m measure.sigma "$dir/static.txt" "$dir/sigma_comp.log"
+  exit 0
+fi
+
+# nominal and one sweep per group
+python3 benches/mismatch_groups.py "$dir/cells_nominal.spice" "${leaves[@]}"
+make_deck benches/static.sp sigma_nominal.sp "$dir/cells_nominal.spice" static_nominal.txt ""
+run_deck sigma_nominal
+group_args=()
+for g in "${groups[@]}"; do
+  read -r name rest <<< "$g"
+  read -r -a rules <<< "$rest"
+  keep=()
+  for r in "${rules[@]}"; do keep+=(--keep "$r"); done
+  python3 benches/mismatch_groups.py "$dir/cells_$name.spice" "${leaves[@]}" "${keep[@]}"
+  make_deck benches/static.sp "sigma_$name.sp" "$dir/cells_$name.spice" "static_$name.txt" ""
+  run_deck "sigma_$name"
+  group_args+=(--group "$name=$dir/static_$name.txt")
 done
-cd "$root"
-python3 -m measure.sigma "$dir/static.txt" "$dir/sigma_comp.log"
+
+python3 -m measure.sigma "$dir/static.txt" "$dir/sigma_comp.log" \
+  --nominal "$dir/static_nominal.txt" "${group_args[@]}"

@@ -1,7 +1,7 @@
 * clkbuf: clock buffer of umafold. Two separate non-inverting chains of two inverters from the
 * CLK pin, so the encoder's clock tree does not load the comparators' clock:
-*   CKC drives the CLK pins of the 19 comparators: 19 x 3.5 fF (clock pin of comparator, from
-*       .ac at tt, CLK low) + 50 fF wire = about 117 fF.
+*   CKC drives the CLK pins of the 19 comparators and 50 fF of wire, about 117 fF sized for
+*       the first comparators' 3.5 fF pins (the present ones present less).
 *   CKD drives the encoder's clock tree: 100 fF.
 * Target: 10-90 % edges under about 60 ps at slow (ss, 1.08 V, 0 and 100 C). The CLK pin is
 * driven from 50 Ohm, so the first stage may be large (pin about 40 fF, 2 ps of RC): a taper

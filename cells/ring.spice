@@ -1,44 +1,82 @@
-* umafold interpolation ring: x4 resistive interpolation between the four folders, closing on -F0.
-* One closed string per side visits F0P F1P F2P F3P F0N F1N F2N F3N and back to F0P, with four equal
-* rppd segments between folder nodes. Fine signal s = 4j + m (S<s>P - S<s>N) is
-* ((4 - m) F_j + m F_(j+1)) / 4 with F_4 = -F_0, so it crosses zero at k = s (mod 16).
-* Segment 4 kOhm (w=0.5u l=7.4u: 14.8 sq x 260 Ohm + 2 heads x 70 Ohm): 16 kOhm between folder nodes
-* against the folder load of 10 kOhm, so the ring interpolates without halving the folded swing, and
-* a mid node (about 8 kOhm Thevenin with 25 fF of comparator input and wire) settles near 800 MHz.
+* ------------------------------------------------------------------------------------------
+* ring.spice: x4 interpolation ring with delay-equalising taps
+* ------------------------------------------------------------------------------------------
 .subckt ring F0P F0N F1P F1N F2P F2N F3P F3N
-+ S1P S1N S2P S2N S3P S3N S5P S5N S6P S6N S7P S7N S9P S9N S10P S10N S11P S11N S13P S13N S14P S14N S15P S15N VSS
-* P side: F0P -> S1P S2P S3P -> F1P -> ... -> F3P -> S13P S14P S15P -> F0N
-xa0  F0P S1P  VSS rppd w=0.5u l=7.4u
-xa1  S1P S2P  VSS rppd w=0.5u l=7.4u
-xa2  S2P S3P  VSS rppd w=0.5u l=7.4u
-xa3  S3P F1P  VSS rppd w=0.5u l=7.4u
-xa4  F1P S5P  VSS rppd w=0.5u l=7.4u
-xa5  S5P S6P  VSS rppd w=0.5u l=7.4u
-xa6  S6P S7P  VSS rppd w=0.5u l=7.4u
-xa7  S7P F2P  VSS rppd w=0.5u l=7.4u
-xa8  F2P S9P  VSS rppd w=0.5u l=7.4u
-xa9  S9P S10P VSS rppd w=0.5u l=7.4u
-xa10 S10P S11P VSS rppd w=0.5u l=7.4u
-xa11 S11P F3P VSS rppd w=0.5u l=7.4u
-xa12 F3P S13P VSS rppd w=0.5u l=7.4u
-xa13 S13P S14P VSS rppd w=0.5u l=7.4u
-xa14 S14P S15P VSS rppd w=0.5u l=7.4u
-xa15 S15P F0N VSS rppd w=0.5u l=7.4u
-* N side: F0N -> S1N S2N S3N -> F1N -> ... -> F3N -> S13N S14N S15N -> F0P (the twist)
-xb0  F0N S1N  VSS rppd w=0.5u l=7.4u
-xb1  S1N S2N  VSS rppd w=0.5u l=7.4u
-xb2  S2N S3N  VSS rppd w=0.5u l=7.4u
-xb3  S3N F1N  VSS rppd w=0.5u l=7.4u
-xb4  F1N S5N  VSS rppd w=0.5u l=7.4u
-xb5  S5N S6N  VSS rppd w=0.5u l=7.4u
-xb6  S6N S7N  VSS rppd w=0.5u l=7.4u
-xb7  S7N F2N  VSS rppd w=0.5u l=7.4u
-xb8  F2N S9N  VSS rppd w=0.5u l=7.4u
-xb9  S9N S10N VSS rppd w=0.5u l=7.4u
-xb10 S10N S11N VSS rppd w=0.5u l=7.4u
-xb11 S11N F3N VSS rppd w=0.5u l=7.4u
-xb12 F3N S13N VSS rppd w=0.5u l=7.4u
-xb13 S13N S14N VSS rppd w=0.5u l=7.4u
-xb14 S14N S15N VSS rppd w=0.5u l=7.4u
-xb15 S15N F0P VSS rppd w=0.5u l=7.4u
++ S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N
++ S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N VSS
+
+* P side
+* 4 kOhm a segment, 16 kOhm between folded nodes against their 11.2 kOhm loads
+xp0    F0P   Q1P   VSS   rppd  w=0.5u  l=7.4u
+xp1    Q1P   Q2P   VSS   rppd  w=0.5u  l=7.4u
+xp2    Q2P   Q3P   VSS   rppd  w=0.5u  l=7.4u
+xp3    Q3P   F1P   VSS   rppd  w=0.5u  l=7.4u
+xp4    F1P   Q5P   VSS   rppd  w=0.5u  l=7.4u
+xp5    Q5P   Q6P   VSS   rppd  w=0.5u  l=7.4u
+xp6    Q6P   Q7P   VSS   rppd  w=0.5u  l=7.4u
+xp7    Q7P   F2P   VSS   rppd  w=0.5u  l=7.4u
+xp8    F2P   Q9P   VSS   rppd  w=0.5u  l=7.4u
+xp9    Q9P   Q10P  VSS   rppd  w=0.5u  l=7.4u
+xp10   Q10P  Q11P  VSS   rppd  w=0.5u  l=7.4u
+xp11   Q11P  F3P   VSS   rppd  w=0.5u  l=7.4u
+xp12   F3P   Q13P  VSS   rppd  w=0.5u  l=7.4u
+xp13   Q13P  Q14P  VSS   rppd  w=0.5u  l=7.4u
+xp14   Q14P  Q15P  VSS   rppd  w=0.5u  l=7.4u
+xp15   Q15P  F0N   VSS   rppd  w=0.5u  l=7.4u
+
+* N side
+* the twist: the loop closes on -F0
+xn0    F0N   Q1N   VSS   rppd  w=0.5u  l=7.4u
+xn1    Q1N   Q2N   VSS   rppd  w=0.5u  l=7.4u
+xn2    Q2N   Q3N   VSS   rppd  w=0.5u  l=7.4u
+xn3    Q3N   F1N   VSS   rppd  w=0.5u  l=7.4u
+xn4    F1N   Q5N   VSS   rppd  w=0.5u  l=7.4u
+xn5    Q5N   Q6N   VSS   rppd  w=0.5u  l=7.4u
+xn6    Q6N   Q7N   VSS   rppd  w=0.5u  l=7.4u
+xn7    Q7N   F2N   VSS   rppd  w=0.5u  l=7.4u
+xn8    F2N   Q9N   VSS   rppd  w=0.5u  l=7.4u
+xn9    Q9N   Q10N  VSS   rppd  w=0.5u  l=7.4u
+xn10   Q10N  Q11N  VSS   rppd  w=0.5u  l=7.4u
+xn11   Q11N  F3N   VSS   rppd  w=0.5u  l=7.4u
+xn12   F3N   Q13N  VSS   rppd  w=0.5u  l=7.4u
+xn13   Q13N  Q14N  VSS   rppd  w=0.5u  l=7.4u
+xn14   Q14N  Q15N  VSS   rppd  w=0.5u  l=7.4u
+xn15   Q15N  F0P   VSS   rppd  w=0.5u  l=7.4u
+
+* equalising taps
+* 9 kOhm into the folded nodes' comparators and 3 kOhm into phases 1 and 3 give every fine signal
+* the delay of phase 2 within 35 ps at slow, 100 C (bw run); phase 2 takes a 0.2 kOhm stub of the same kind
+xe0p   F0P   S0P    VSS   rppd  w=0.5u  l=17u
+xe0n   F0N   S0N    VSS   rppd  w=0.5u  l=17u
+xe1p   Q1P   S1P    VSS   rppd  w=0.5u  l=5.5u
+xe1n   Q1N   S1N    VSS   rppd  w=0.5u  l=5.5u
+xe2p   Q2P   S2P    VSS   rppd  w=1u  l=0.5u
+xe2n   Q2N   S2N    VSS   rppd  w=1u  l=0.5u
+xe3p   Q3P   S3P    VSS   rppd  w=0.5u  l=5.5u
+xe3n   Q3N   S3N    VSS   rppd  w=0.5u  l=5.5u
+xe4p   F1P   S4P    VSS   rppd  w=0.5u  l=17u
+xe4n   F1N   S4N    VSS   rppd  w=0.5u  l=17u
+xe5p   Q5P   S5P    VSS   rppd  w=0.5u  l=5.5u
+xe5n   Q5N   S5N    VSS   rppd  w=0.5u  l=5.5u
+xe6p   Q6P   S6P    VSS   rppd  w=1u  l=0.5u
+xe6n   Q6N   S6N    VSS   rppd  w=1u  l=0.5u
+xe7p   Q7P   S7P    VSS   rppd  w=0.5u  l=5.5u
+xe7n   Q7N   S7N    VSS   rppd  w=0.5u  l=5.5u
+xe8p   F2P   S8P    VSS   rppd  w=0.5u  l=17u
+xe8n   F2N   S8N    VSS   rppd  w=0.5u  l=17u
+xe9p   Q9P   S9P    VSS   rppd  w=0.5u  l=5.5u
+xe9n   Q9N   S9N    VSS   rppd  w=0.5u  l=5.5u
+xe10p   Q10P  S10P    VSS   rppd  w=1u  l=0.5u
+xe10n   Q10N  S10N    VSS   rppd  w=1u  l=0.5u
+xe11p   Q11P  S11P    VSS   rppd  w=0.5u  l=5.5u
+xe11n   Q11N  S11N    VSS   rppd  w=0.5u  l=5.5u
+xe12p   F3P   S12P    VSS   rppd  w=0.5u  l=17u
+xe12n   F3N   S12N    VSS   rppd  w=0.5u  l=17u
+xe13p   Q13P  S13P    VSS   rppd  w=0.5u  l=5.5u
+xe13n   Q13N  S13N    VSS   rppd  w=0.5u  l=5.5u
+xe14p   Q14P  S14P    VSS   rppd  w=1u  l=0.5u
+xe14n   Q14N  S14N    VSS   rppd  w=1u  l=0.5u
+xe15p   Q15P  S15P    VSS   rppd  w=0.5u  l=5.5u
+xe15n   Q15N  S15N    VSS   rppd  w=0.5u  l=5.5u
+
 .ends ring

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# sigma.py: transition-level sigma of one mismatch sample
+# ------------------------------------------------------------------------------------------
 """Transition-level sigma of one mismatch sample: the static sweep plus the fine comparators' offsets.
 
 Inputs: the static sweep table (as measure.transfer reads it) and the log of the comparator offset
@@ -10,7 +13,13 @@ at which it trips. Each offset moves the four transitions of its signal by offse
   comp_term_rms_mv   rms (mV of vd) of the shifts that the comparator offsets add.
 Every transition must be found and every offset given once; otherwise the sample fails.
 
-CLI: python3 -m measure.sigma STATIC_TABLE OFFSET_LOG
+Breakdown, from more sweeps of the same sample: a nominal sweep (no device mismatch) and one
+sweep per device group with mismatch on that group alone. Figures:
+  sigma_systematic_mv  tl_sigma of the nominal transfer (interpolation INL);
+  sigma_<group>_mv     rms deviation of (group transitions - nominal transitions) from their
+                       least-squares line: the group's own share, without the systematic part.
+
+CLI: python3 -m measure.sigma STATIC_TABLE OFFSET_LOG [--nominal TABLE] [--group NAME=TABLE ...]
 """
 import argparse
 import re
@@ -57,12 +66,45 @@ def figures(vd, sig, offsets):
     }
 
 
+def whole_transitions(vd, sig, what):
+    T = transitions(vd, sig)[0]
+    if not np.all(np.isfinite(T)):
+        raise MeasureError(f"{what}: transitions {list(np.flatnonzero(~np.isfinite(T)) + 1)} not found")
+    return T
+
+
+def breakdown(nominal, groups):
+    """sigma_systematic_mv and sigma_<name>_mv from (vd, sig) sweeps: nominal, {name: sweep}."""
+    T0 = whole_transitions(*nominal, "nominal sweep")
+    out = {"sigma_systematic_mv": tl_sigma(T0)}
+    for name, sweep in groups.items():
+        out[f"sigma_{name}_mv"] = tl_sigma(whole_transitions(*sweep, f"group {name}") - T0)
+    return out
+
+
+def parse_group(text):
+    name, sep, path = text.partition("=")
+    if not sep or not re.fullmatch(r"[a-z][a-z0-9_]*", name) or not path:
+        raise MeasureError(f"--group {text!r}: expected NAME=TABLE, NAME in lower case")
+    return name, path
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("static", help="wrdata table: vd, then the 16 fine signals")
     ap.add_argument("offsets", help="log with lines off<s> = volts")
+    ap.add_argument("--nominal", help="the same sweep with no device mismatch")
+    ap.add_argument("--group", action="append", default=[], help="NAME=TABLE, one group's sweep")
     a = ap.parse_args()
-    emit(figures(*read_sweep(a.static), read_offsets(a.offsets)))
+    groups = dict(parse_group(g) for g in a.group)
+    if groups and not a.nominal:
+        raise MeasureError("--group needs --nominal")
+    if len(groups) != len(a.group):
+        raise MeasureError("a group is named twice")
+    out = figures(*read_sweep(a.static), read_offsets(a.offsets))
+    if a.nominal:
+        out.update(breakdown(read_sweep(a.nominal), {n: read_sweep(p) for n, p in groups.items()}))
+    emit(out)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# transfer.py: static transfer of the folding preprocessor
+# ------------------------------------------------------------------------------------------
 """Static transfer of the folding preprocessor from a DC sweep of vd.
 
 Input: an ngspice `wrdata` table (wr_singlescale, wr_vecnames): a header of names, column 0 the
@@ -19,6 +22,9 @@ Figures:
   t1_err_lsb    (T1 - vd_1)/8 mV;  t63_err_lsb: (T63 - vd_63)/8 mV (signed).
   span_mv       T63 - T1 in mV (ideal 496).
   min_slope     smallest |d signal / d vd| (V/V) at the transitions found.
+  fold_width_lsb  sharpest fold: smallest peak / |slope| (LSB) of the folded signals
+                s = 0, 4, 8, 12 at their transitions, the peak being the largest |signal|
+                within 8 LSB of the transition (16/pi = 5.09 LSB for a sine fold).
   extra_crossings  crossings at 0.5 < k < 63.5 that are no transition (a non-monotonic fold).
 A figure that the missing transitions leave undefined prints as nan.
 
@@ -113,6 +119,16 @@ def add_offsets(T, slope, offsets):
     return T + offsets[N % NSIG] / slope
 
 
+def fold_width(vd, sig, T, slope):
+    """Smallest peak / |slope| (LSB) of the folded signals at their transitions."""
+    widths = []
+    for j in np.flatnonzero(np.isfinite(T) & (N % 4 == 0)):
+        near = np.abs(vd - T[j]) <= 8 * LSB
+        peak = np.max(np.abs(sig[N[j] % NSIG][near]))
+        widths.append(peak / abs(slope[j]) / LSB)
+    return min(widths) if widths else np.nan
+
+
 def figures(vd, sig):
     """The static bench's figures, by the definitions in the module docstring."""
     T, slope, extra = transitions(vd, sig)
@@ -126,6 +142,7 @@ def figures(vd, sig):
         "t63_err_lsb": (T[-1] - IDEAL[-1]) / LSB,
         "span_mv": 1e3 * (T[-1] - T[0]),
         "min_slope": np.nanmin(np.abs(slope)) if np.any(np.isfinite(slope)) else np.nan,
+        "fold_width_lsb": fold_width(vd, sig, T, slope),
         "extra_crossings": int(extra),
     }
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_sigma.py: tests of the sigma measurement
+# ------------------------------------------------------------------------------------------
 """Tests of measure/sigma.py: known answers on the ideal folds of tests/cases/make_cases.py, the sign
 and size of a comparator offset's shift, and offset logs that can't be measured, which must fail."""
 import subprocess
@@ -98,3 +101,49 @@ def test_missing_transition_fails():
     sig[3] = -np.abs(sig[3])          # signal 3 never crosses: its transitions are missing
     with pytest.raises(MeasureError):
         sigma.figures(vd, sig, np.zeros(16))
+
+
+def test_breakdown_known_group_share():
+    # nominal with a systematic error of 0.25 LSB at T32; a group adding 0.5 LSB more there
+    nominal = make_cases.fold({32: 0.25})
+    group = make_cases.fold({32: 0.75})
+    f = sigma.breakdown(nominal, {"pairs": group})
+    assert f["sigma_systematic_mv"] == pytest.approx(2.0 * np.sqrt(62) / 63, rel=1e-3)
+    assert f["sigma_pairs_mv"] == pytest.approx(4.0 * np.sqrt(62) / 63, rel=1e-3)
+
+
+def test_breakdown_removes_gain_and_offset():
+    # a group that only scales the span (a gain error) has no share
+    f = sigma.breakdown(make_cases.fold(), {"tails": make_cases.fold(gain=1.01)})
+    assert f["sigma_tails_mv"] < 1e-3
+
+
+def test_breakdown_two_groups_in_both_orders():
+    small, large = make_cases.fold({20: 0.1}), make_cases.fold({40: 0.6})
+    a = sigma.breakdown(make_cases.fold(), {"one": small, "two": large})
+    b = sigma.breakdown(make_cases.fold(), {"one": large, "two": small})
+    assert a["sigma_one_mv"] == pytest.approx(b["sigma_two_mv"])
+    assert a["sigma_two_mv"] == pytest.approx(b["sigma_one_mv"])
+    assert a["sigma_one_mv"] < a["sigma_two_mv"]
+
+
+def test_cli_breakdown_and_its_bad_inputs(tmp_path):
+    table = tmp_path / "static.txt"
+    table.write_text(make_cases.table(*make_cases.fold()))
+    group = tmp_path / "group.txt"
+    group.write_text(make_cases.table(*make_cases.fold({32: 0.5})))
+    log = offsets_log(tmp_path / "comp.log", [0.0] * 16)
+    base = [sys.executable, "-m", "measure.sigma", table, log]
+
+    def run(*extra):
+        return subprocess.run(base + list(extra), cwd=ROOT, capture_output=True, text=True)
+
+    done = run("--nominal", table, f"--group=pairs={group}")
+    assert done.returncode == 0, done.stderr
+    assert "sigma_pairs_mv = " in done.stdout and "sigma_systematic_mv = " in done.stdout
+    assert run(f"--group=pairs={group}").returncode == 2                     # no nominal
+    assert run("--nominal", table, "--group=Pairs").returncode == 2           # garbled
+    assert run("--nominal", table, f"--group=pairs={tmp_path}/none").returncode == 2
+    short = tmp_path / "short.txt"
+    short.write_text(table.read_text()[:-200])                                  # truncated
+    assert run("--nominal", table, f"--group=pairs={short}").returncode == 2

@@ -1,0 +1,172 @@
+.. ------------------------------------------------------------------------------------------
+.. design_review.rst: faults found in the plan, and their tests
+.. ------------------------------------------------------------------------------------------
+
+umafold design review
+=====================
+
+The plan was reviewed four times by reading, each time by reviewers who had only the
+specification and the plan: the first plan (R1-R11), a second reading of it (S1, S2), the
+second gain chain (V1-V5), and that chain's stack and gain-bandwidth sums before sizing
+(V6-V10, hand sums and a behavioural ring and converter model, no transistor run). K1 was
+found in the first circuit's waveforms. Each row below gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Severity is high where a binding row fails, medium where a budget or a project row fails,
+and low where only a margin shrinks. Figures and states stand in the README's results table and
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - vd = +1..+7 mV: a plain circular bubble majority across the ring's closure flips b0, so
+       codes 14, 16, 30, 32, 46, 48 and 62 go missing
+     - high
+     - majority with the twisted wrap (NOT b15 below b0, NOT b0 above b15), parity = NOT b0
+     - tests/test_encoder.py over all 32 fine states, every coarse word and every single bubble;
+       ramp at tt (row function_tt)
+   * - R2
+     - static sweep at tt: the open ends of the averaging line move T1 and T63 about 1 LSB
+     - high
+     - both string ends terminated by input-driven preamps on the reference pins
+     - static bench t1_err_lsb, t63_err_lsb (rows end_t1, end_t63 at tt)
+   * - R3
+     - 100 uA of ladder current through two 50 Ohm sources loses 3 % of span
+     - medium
+     - full scale defined at the pins, ladder current 25 uA, benches set the sources so the pins
+       read 0.96 and 0.64 V
+     - static bench span_mv; the model's SNDR at -0.5 dBFS of the measured span
+   * - R4
+     - a run with no mismatch already holds 0.6-1.8 mV rms of interpolation INL
+     - medium
+     - systematic INL budgeted at 0.6 mV rms, random at 1.65 mV
+     - static bench inl_rms_mv at every corner (row inl_systematic); sigma bench systematic term
+   * - R5
+     - slow Liberty, 5 ns, 5 % derate: logic in half a cycle leaves 2.38 ns for about 3.2 ns
+     - high
+     - capture on CLK falling, re-register on CLK rising, one full cycle of logic into DOUT
+     - encoder structure in rtl/encoder.sv; encoder_flow setup slack
+   * - R6
+     - pair drains and comparator inputs on the folded node give 80-120 MHz at slow, 100 C
+     - high
+     - drains kept off the folded node (folded PMOS cascode), every node sized from a
+       gain-bandwidth table
+     - gain-bandwidth table in the design notes; bw bench per node kind (row bw_folded)
+   * - R7
+     - a folded common mode of 0.65 V below the comparator's window caps the gain at 3.9
+     - medium
+     - PMOS sources carry the standing current; comparators proven over the common mode the
+       ring really gives; slope stated per phase
+     - comparator bench over its common-mode range (rows comp_decision, comp_function); static
+       min_slope
+   * - R8
+     - ff, 1.32 V, 100 C: a VDD-referred bias grows every drop, preamp tails at 0.04-0.17 V
+     - high
+     - bias from VRT through rppd into a diode NMOS, no loop and so no start-up row
+     - headroom bench at the 12 static points (row headroom)
+   * - R9
+     - 1.32 V, 0 C: the fold narrows 2.8 times from slow-hot and DNL reaches 0.51-0.56 LSB
+     - high
+     - fold width held at 2.5 LSB or more at the sharpest point; the second gain chain drops the
+       degeneration and shows the width at all 12 points
+     - static bench dnl and fold width at the 12 points (row dnl)
+   * - R10
+     - averaging gains about 2, not 2.8, so the preamp term reads 1.7-2.2 mV
+     - medium
+     - preamps interpolated by 2 at a pitch of 8 LSB, more preamps linear at once
+     - sigma bench breakdown (preamps, folder pairs, tails and sources, comparators, systematic)
+   * - R11
+     - about 160 CPU-minutes is about 80 minutes on a 2-core machine
+     - medium
+     - 1 mV sweeps with interpolated crossings, comparator offsets by bisection, ramp saving only
+       its outputs
+     - .ci/run prints its wall time, cores and CPU-minutes; recorded in the README
+   * - S1
+     - gain 4 on 95 fF of folder gates needs 2.4 mS at 1 GHz against 0.96 mS at 40 uA
+     - high
+     - the second gain chain (folded cascode, undegenerated preamps near weak inversion)
+     - gain-bandwidth table in the design notes; bw bench
+   * - S2
+     - a near-full-scale sine at fs/8 drives current through the reference gates into the ladder
+     - low
+     - the ladder's share is 0.46 mV rms at tt, below the level that needs a fix; the larger
+       dynamic error, the delay spread between fine signals, is equalised
+     - feedthrough bench; bw bench delay_spread_ps; a delay per fine signal in the model
+   * - V1
+     - an NMOS cascode gate referred to VSS serves 1.08 V or 1.32 V, never both
+     - high
+     - folded PMOS cascode whose gate comes from a PMOS diode in the bias, so it follows VDD
+     - headroom bench at the 12 static points, vd = +-256 and +-320 mV
+   * - V2
+     - ff, 100 C, 1.08 V: the NMOS stack is 44-76 mV too tall near full scale
+     - high
+     - the folded node hangs on rppd loads to VSS under the PMOS cascode
+     - stack sum in the design notes; headroom and static benches at that crossing
+   * - V3
+     - poles of 400, 760 and 1000 MHz give about 270 MHz with wcs passives
+     - high
+     - tl_sigma and power ranked first, bw_folded takes the best figure left; the product of the
+       poles written out
+     - bw bench at slow, 100 C; pole product in the design notes; attempts in doc/attempts/
+   * - V4
+     - four saturated pairs steer whole tails at each crossing, so tail mismatch adds 1.3 mV
+     - high
+     - tails and PMOS sources at VDSAT near 0.2 V or degenerated, sigma(dI/I) at most 0.25 %
+     - sigma bench with the folder tails and PMOS sources apart in the breakdown
+   * - V5
+     - a 3.5 mV StrongARM in triode after the decision draws 56 fF and kicks the folded node
+     - high
+     - input pair returned to cutoff after the decision by a self-timed tail cut-off; 18 fF
+       while tracking
+     - comparator bench input capacitance in both phases; ramp at fast
+   * - K1
+     - fast, k = 7.45: the comparators' input pairs kick their own differential input by
+       50-100 mV within 200 ps, comparator 8 decides 1 and code 7 is lost
+     - high
+     - a comparator whose input does not kick the node it reads
+     - comparator bench kick and threshold shift through the ring's impedance; ramp at every
+       corner with hist_dnl_lsb
+   * - V6
+     - slow, 100 C: the fold moves all 32 ring nodes together, so each folder output charges
+       114 fF (72 fF of it comparator inputs) and the ring alone reaches about 140 MHz at a
+       gain of 2.37, not 295 MHz followed by 690 MHz taps
+     - medium
+     - the ring budgeted as one node; comparator input capacitance is the lever that costs no
+       power
+     - bw bench f3db_folded_mhz and f3db_ring_mhz at slow, 100 C; doc/attempts/bw_folded.md
+   * - V7
+     - slow, 100 C: 40 model draws give an SNDR 10th percentile of 33.1 dB with equalised
+       delays and 31.9-32.3 dB with the measured 108 MHz, against 33 dB
+     - high
+     - a post-fold bandwidth near 250 MHz held as a target, reached through capacitance; the
+       model row decides it
+     - the model's sndr row at every corner, from the block runs' own bandwidth and delays
+   * - V8
+     - slow, 100 C: the ring alone spreads the fine delays by 187 ps against 60 ps, and the
+       series resistors that equalise it lengthen the recovery from the comparators' kick
+     - low
+     - equalising rppd sized from the group delays at slow, 100 C; the kick bench run with them
+       in place
+     - bw bench delay_spread_ps; comparator bench kick and threshold shift through the ring's
+       impedance
+   * - V9
+     - slow, 100 C, a -0.5 dBFS sine at k = 32: the fine path lags the coarse by 1.5-1.7 ns,
+       7.1-8.0 LSB of the 8 LSB that bit synchronisation tolerates, leaving 0.1-0.9 LSB for
+       the coarse offset
+     - medium
+     - a matched RC of about 1.5 ns at the three coarse inputs, and a budget for the coarse
+       offset
+     - the model with the coarse path's delay from the block run, counting 16-LSB errors; ramp
+       at every corner
+   * - V10
+     - slow, 0 C: F1 and F3 take preamp output nodes, which average the preamp offset less
+       (1.15-1.31 mV against 1.0 mV), so phase 0 of those folders sums to 1.72-1.83 mV
+     - medium
+     - tl_sigma read per folder and phase; more averaging or preamp area where it fails
+     - sigma bench breakdown; the per-transition residuals of the sigma samples

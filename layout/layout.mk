@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------------------------------
+# layout.mk: drawn leaf cells and their pictures
+# ------------------------------------------------------------------------------------------
+PYTHON_EXE   ?= /opt/eda/bin/python3
+LAYOUT_CELLS := ladder string ring bias preamp folder
+GDS          := $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+.PHONY: gds layout-png
+
+gds: $(GDS)
+
+$(GDS) &: layout/core.py
+	$(PYTHON_EXE) layout/core.py
+
+# pictures for the datasheet, committed
+layout-png: $(GDS)
+	$(PYTHON_EXE) layout/core.py --png

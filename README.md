@@ -4,81 +4,134 @@ umafold is a 6-bit, 200 MS/s folding-interpolating ADC hard macro for IHP SG13G2
 1.08-1.32 V, 0-100 C). It reads one column group of an analog in-memory-compute tile: a differential
 bitline signal of 512 mVpp full scale (8 mV LSB) at a 0.8 V common mode, each leg driven through
 1 kOhm with 200 fF. Its concern is keeping every code, untrimmed, at the low end of a 1.2 V supply,
-shown by Monte Carlo. The circuit is SPICE throughout (hand-written subcircuits of the kit's devices
-and rppd resistors); the encoder is synthesisable SystemVerilog on sg13g2_stdcell.
+shown by Monte Carlo. The circuit is hand-written SPICE on the kit's devices and rppd resistors, the
+encoder is synthesisable SystemVerilog on sg13g2_stdcell, and the preprocessor's six leaf cells are
+drawn by one KLayout script.
 
-This is the first whole circuit: every block exists as transistors and the ADC converts at the
-typical corner; most of the specification's rows at the corners are not met yet (table below, and
-signoff/pending). No layout is drawn yet and the behavioural model is not built yet.
+## 1. Design
 
-## Block diagram
+Twelve undegenerated quad preamps near weak inversion compare the input with the ladder's taps at a
+pitch of 8 LSB. A resistor string joins their outputs, averages their offsets and interpolates by 2,
+and two input-driven quads on the reference pins terminate its ends. Four folders of five NMOS pairs
+each fold the string's taps by 4. Their drains are summed at the sources of PMOS cascodes, fed by
+PMOS current sources from VDD, and the cascode drains are the folded nodes, loaded by rppd to VSS.
+Each folder's fifth pair serves the ends of the range, so the four pairs of the specification are
+the inner ones. An rppd ring interpolates the four folded signals by 4 into 16 fine signals, with
+series resistors that give every fine signal the same delay from the pins. Sixteen PMOS-input fine
+comparators read the ring, and three NMOS-input coarse comparators read the string through RC delays
+that match the fine path. Both are latched comparators with cross-coupled neutralising devices and a
+self-timed reset that returns the input pair to cutoff once the decision is held.
 
 ```
- VINP,VINN --+--> PREAMP ARRAY: 10 degenerated quad preamps (k = -4, 4, .., 68, pitch 8 LSB), rppd loads
-             |    with PMOS standing-current sources, a x2 resistor string that interpolates and averages,
-             |    and 2 termination preamps on the reference pins (k = -8, 72) that feed no folder
- VRT,VRB --> LADDER (20 x rppd, 12.8 kOhm, 25 uA) --^    | string tap k -> folder j = (k/4) mod 4
-                                        FOLDERS F0..F3: 5 NMOS pairs each, rppd loads, PMOS sources
-                                                          v
-                                        INTERPOLATION RING (rppd, x4, closes on -F0): 16 fine signals
- CLK --> CLKBUF --+--> 16 FINE StrongARM + SR latch --------> FINE[15:0]
-                  +--> 3 COARSE StrongARM on string taps k = 16, 32, 48 -> COARSE[2:0]
-                  +--> ENCODER (rtl/encoder.sv on sg13g2_stdcell): bubble correction with the twisted
-                       wrap, Johnson to binary, coarse/fine bit synchronisation, 2 cycles -> DOUT[5:0]
- BIAS: rppd from VRT into a diode NMOS, mirrored (equal fingers) to every tail and PMOS source
+ VINP,VINN --+--> PREAMP ARRAY: 12 quads (k = -8 .. 72), rppd loads
+             |      STRING: x2 interpolation and averaging, terminated ends, delayed taps
+ VRT,VRB --> LADDER (20 x rppd, 25 uA) --^         | string tap k -> folder j = (k/4) mod 4
+                           FOLDERS F0..F3: 5 NMOS pairs -> X -> PMOS cascode -> rppd to VSS
+                                                   v
+                           RING (rppd, x4, closes on -F0), equal-delay taps: 16 fine signals
+ CLK --> CLKBUF --+--> 16 FINE comparators (PMOS input) + SR latch --> FINE[15:0]
+                  +--> 3 COARSE comparators on delayed string taps k = 16, 32, 48 --> COARSE[2:0]
+                  +--> ENCODER (rtl/encoder.sv): bubble correction with the twisted wrap, Johnson
+                       to binary, coarse/fine synchronisation, 2 cycles of latency --> DOUT[5:0]
+ BIAS: rppd from VRT into a diode NMOS; folder sources and cascode gates from PMOS diodes (follow VDD)
 ```
 
-Files: cells/ (one block a file: ladder, bias, preamp, folder, ring, comparator, clkbuf; the levels
-preamp_array, preproc, analog and adc are included by the benches), rtl/ (encoder and its co-simulation
-wrapper), benches/ (plain ngspice decks; sigma.sh runs two of them per mismatch sample), measure/
-(Python measurement: static transfer, codes, spectrum, sigma, feedthrough), flow/ (encoder synthesis
-and its transistor netlist), tests/, signoff/ (configuration, the locked limits copy, pending), docs/
-(design-notes.md, review.md).
+The ports of umafold_adc (cells/adc.spice) are these.
 
-## Results
+| port | kind | value |
+|---|---|---|
+| VDD, VSS | supply | 1.08-1.32 V, one supply for analog, clock and encoder |
+| VINP, VINN | analog in | 0.8 V common mode, +-128 mV each leg |
+| VRT, VRB | reference | 0.96 V and 0.64 V at the pins; VRT also feeds the bias |
+| CLK | clock in | 200 MHz, VDD swing |
+| RST_N | logic in | active-low reset of the encoder |
+| DOUT[5:0] | logic out | registered code, 2 cycles after the sampling edge |
 
-Every figure is from a schematic simulation (no layout exists; the model is not built), through
-`signoff sim signoff/umafold.toml BENCH --corner C` (the run named) or the CI's `signoff run`.
+## 2. Files
+
+cells/ holds one block a file (ladder, bias, preamp, string, folder, ring, comparator_fine,
+comparator_coarse, clkbuf) and the levels that the benches include (preamp_array, preproc, analog,
+adc). rtl/ holds the encoder, layout/ the drawing script, benches/ the ngspice decks and the command
+benches, measure/ the Python measurements, flow/ the encoder's synthesis, signoff/ the sign-off
+configurations, the locked limits' copy and the pending list, tests/ the tests and planted faults,
+and doc/ the design notes, the review table (doc/design_review.rst), the recorded attempts at missed
+rows and the cell pictures.
+
+## 3. Results
+
+Every figure below comes from `signoff run` of its configuration on this tree (schematic leaves
+with the ladder and bias extracted in signoff/umafold.toml, every leaf extracted in
+signoff/core.toml), or from the `signoff sim` run named. No figure comes from a model yet: the
+real-number model is the next part to be built.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| function_tt: ramp code errors at tt | 0 codes | 0 | schematic, encoder co-simulated | ramp, tt |
-| ramp_codes / ramp_monotonic at every corner | 64 codes / 0 steps | tt: 64 / 0; slow: 64 / 0; fast: 62 codes (7 and 56 missing) / 0 | schematic, encoder co-simulated | ramp, tt / slow / fast |
-| dnl, static, 1.08/1.32 V, 0/100 C, every corner | 0.5 LSB | 0.09-0.17 LSB | schematic | static, tt / slow / fast |
-| missing_codes, static, the same points | 0 | 0 | schematic | static, tt / slow / fast |
-| tl_sigma at slow, mean of 40 samples | 1.8 mV | 2.62 mV (preprocessor 1.80, comparators 1.87 mV rms) | schematic, mismatch | sigma, slow |
-| bw_folded at slow, 1.08 V, 100 C | 400 MHz | 113 MHz | schematic | bw, slow |
-| power at tt, 1.2 V, 200 MS/s, encoder included | 5 mW (stretch 3.5) | 3.39 mW | schematic, encoder as kit transistors | power, tt |
+| function_tt: ramp code errors at tt | 0 | 0 | schematic, encoder co-simulated | umafold, ramp at tt |
+| ramp_codes, ramp_monotonic | 64 codes, 0 steps down | tt 64 / 0, fast 64 / 0, slow RAMPSLOW; hist_dnl_lsb 0.26 at tt, 0.27 at fast | schematic, encoder co-simulated | umafold, ramp (tt, fast); SLOWRUN |
+| dnl, missing_codes at 1.08/1.32 V, 0/100 C | 0.5 LSB, 0 | 0.10-0.12 LSB, none missing | schematic | umafold, static at 3 corners x 4 points |
+| the same on the extracted core | 0.5 LSB, 0 | tt 0.102, slow 0.114, fast 0.104 LSB, none missing | extracted | core, static (CI reads tt) |
+| tl_sigma at slow, mean of 40 | 1.8 mV | 1.31 mV | schematic | umafold, sigma |
+| bw_folded at slow, 1.08 V, 100 C | 400 MHz | 112 MHz (delay spread 29 ps) | schematic | umafold, bw |
+| the same on the extracted core | 400 MHz | BWEXT | extracted | core, bw |
+| power at tt, encoder included | 5 mW (stretch 3.5) | 4.55 mW | schematic, encoder as kit cells | umafold, power |
 | nmc_yield, sndr, model_agreement | 90 %, 33 dB, 0.15 LSB | not measured: the model is not built | - | - |
-| encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive test passes) | - | - |
-| encoder_period, slack, route | 5 ns, 0, 0 | not measured: the encoder's flow is not built | - | - |
+| encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive encoder test passes) | - | - |
+| encoder_period, slacks, route | 5 ns, 0, 0 | not measured: the encoder's flow is not built | - | - |
 
-Other figures (schematic): comparator decision 0.52 / 0.85 / 0.39 ns at tt / slow / fast for 2 mV
-(limit 1 ns, review R7); static t1_err_lsb +0.55 LSB at tt (review R2 asks 0.25); inl_rms_mv
-0.87-2.25 mV over the 12 static points (review R4 asks 0.6); gain to the comparators 1.7-3.3 V/V (the
-plan asks 5); the encoder: 161 cells, 3386 um2 (Yosys, typical Liberty), 0 failures over
-4352 vectors against an independent reference. docs/review.md tracks each review finding;
-docs/design-notes.md has every design failure met, with cause and fix.
+The project's own rows, from the design review, are these.
 
-## Set-up and use
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| end_t1, end_t63 at tt | +-0.25 LSB | -0.22, +0.22 LSB | schematic | umafold, static |
+| inl_systematic | 0.6 mV | 0.37-0.64 mV, missed at fast, 1.08 V, 100 C | schematic | umafold, static |
+| headroom | +50 mV | -28 to +58 mV, missed at 10 of 12 points | schematic | umafold, headroom |
+| comp_decision, comp_function | 1 ns, 0 | 0.88 / 0.51 / 0.39 ns at slow / tt / fast, no wrong decision | schematic | umafold, comparator |
+| comp_input_cap, comp_kick | 18 fF, 2 mV | 9.4 fF, 1.73 mV | schematic | umafold, comparator |
+| each drawn leaf's own row | per cell | met at tt, slow and fast, DRC clean, LVS match | extracted | signoff/{cell}.toml |
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Yosys, Icarus, the
-IHP kit under PDK_ROOT, and signoff on PATH):
+The figures that the plan asks besides the rows: gain from vd to the weakest ring phase 6.3 at
+slow, 0 C and 3.95 at slow, 100 C (plan 5); fold width 4.8-5.1 LSB at every point; fine comparator
+offset 4.7 mV rms at slow (plan 3.5); the sigma breakdown and the gain-bandwidth sums are in the
+design notes. The encoder has 161 cells and 3386 um2 (Yosys, typical Liberty) and passes 4352
+vectors against an independent reference. The drawn leaves measure 259 (ladder), 6523 (string), 2113
+(ring), 1592 (bias), 1213 (preamp) and 6980 um2 (folder), signoff's CELL.area_um2; with 12 preamps
+and 4 folders they add to about 0.053 mm2 before the wiring between them, which is not drawn. The crossings (slow and cold, fast and hot at low supply, passives
+against transistors) are recorded in the design notes: every block keeps working there, and the
+misses are the headroom and INL rows already open.
 
-    make ramp     # the main job: builds the encoder views, then the whole circuit converts a
-                  # 256-cycle ramp at 200 MS/s at typical and prints its codes_hit and code errors
-    make test     # the tests: pytest over the measurement package and the encoder against its reference
+The rows still missed are in signoff/pending, with their best figures: bw_folded, whose three
+recorded attempts are in doc/attempts/bw_folded.md, headroom and inl_systematic.
 
-`make signoff` runs `signoff run` on every configuration in signoff/ and prints signoff/pending;
-.ci/run installs what it uses, then runs `make test` and `make signoff`.
+## 4. Set-up and use
 
-## Sign-off
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Yosys, Icarus, KLayout,
+Magic, Netgen, the IHP kit under PDK_ROOT with PYTHON_EXE for its PCells, and signoff on PATH).
+
+    make ramp     # the main job: builds the encoder views and the layouts, then the whole circuit
+                  # converts a 256-cycle ramp at 200 MS/s at typical and prints codes_hit
+    make test     # the tests: pytest over the measurement package, the mismatch groups and the
+                  # encoder against its reference
+
+`make signoff` runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make gds` draws the leaf cells into build/gds, `make layout-png` remakes the cell pictures in
+doc/img, and `make crossings` runs each block's shortest bench at the specification's crossings
+(outside CI; its results are in the design notes). .ci/run installs what it uses, then runs
+`make test` and `make signoff`, and prints its wall time, core count and CPU-minutes.
+
+## 5. Sign-off
 
 The project needs `signoff` (see `signoff help`), the sign-off tool that judges what the project
 builds against its locked limits (signoff/umafold.limits.toml, an equal copy of the lock). Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending
-list, signoff/pending, which CI prints: today it holds the rows not met and the parts not built.
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list, signoff/pending, which CI prints: it holds the rows not met, with their best figures,
+and the parts of the specification not built yet.
 
-CI wall time (review R11): 2348 s (39 min) on 8 cores, one .ci/run on a clean clone with an empty
-HOME (196 CPU-minutes, so about 100 minutes on a 2-core machine, near the 120-minute limit: the three
-ramps, about 20 minutes each, and the 40 sigma samples, about 2 minutes each, are most of it).
+The configurations are these.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/umafold.toml | models | every locked row and the project's own rows: the preprocessor with its ladder and bias extracted and the other leaves as schematics, the comparators, the whole circuit |
+| signoff/core.toml | models | dnl, missing codes and bandwidth of the preprocessor with all six leaves extracted, at the three corners |
+| signoff/{ladder,string,ring,bias,preamp,folder}.toml | analog | each drawn leaf: DRC, LVS, extraction and one row on the cell alone |
+
+CITIME
