@@ -1232,6 +1232,15 @@ its capacitance to VSS a few percent higher, so the tap was not drawn. The stati
 signoff/core.toml at tt with all six leaves as finally drawn took 346 s, against the 5.5 minutes
 noted in signoff/core.toml before the coarse taps, with another ngspice run sharing the machine.
 
+So the locked rows are read in signoff/umafold.toml with the ladder and bias extracted and the
+other leaves as schematics, and signoff/core.toml simulates the preprocessor with all six leaves
+extracted: dnl and missing codes at tt in CI, bandwidth at slow, 100 C. Its static run at tt, slow
+and fast once (the whole `signoff run signoff/core.toml` of this tree, before CI was cut to tt)
+read dnl_lsb 0.102, 0.114 and 0.104 with no missing code and inl_rms_mv 0.43, 0.50 and 0.37,
+against 0.102, 0.114 and 0.104 LSB and 0.43, 0.50 and 0.37 mV with the same leaves as schematics
+(signoff/umafold.toml, the same corners): the drawn wiring moves the static transfer by less than
+0.001 LSB. Each run took 6-7 minutes on a loaded machine.
+
 The extracted bias gives 1.4 % less reference current than its schematic (10.53 against
 10.68 uA at tt), because its folded resistors carry five more pairs of contact heads, and VDD - VBC
 2.4 mV more. With the bias extracted, the static bench's fine_cm_v moves from 0.335 to 0.324 V at
