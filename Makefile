@@ -5,11 +5,12 @@
 #   make test       tests of the measurement package and the encoder
 #   make signoff    signoff run on every configuration in signoff/, then the pending list
 #   make crossings  shortest bench of each block at the crossings (outside CI)
+#   make extracted  bandwidth of the extracted core at slow, 100 C (outside CI)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/encoder/encoder.spice build/encoder/encoder_cosim.vvp
 
-.PHONY: all build deps test ramp signoff crossings ci clean
+.PHONY: all build deps test ramp signoff crossings extracted ci clean
 all: build
 
 -include layout/layout.mk
@@ -34,6 +35,9 @@ signoff: build
 
 crossings: build
 	bash benches/crossings.sh
+
+extracted: build
+	signoff sim benches/extracted.toml bw --corner slow --at temp=100
 
 ci: test signoff
 

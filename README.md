@@ -67,12 +67,12 @@ real-number model is the next part to be built.
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | function_tt: ramp code errors at tt | 0 | 0 | schematic, encoder co-simulated | umafold, ramp at tt |
-| ramp_codes, ramp_monotonic | 64 codes, 0 steps down | tt 64 / 0, fast 64 / 0, slow RAMPSLOW; hist_dnl_lsb 0.26 at tt, 0.27 at fast | schematic, encoder co-simulated | umafold, ramp (tt, fast); SLOWRUN |
+| ramp_codes, ramp_monotonic | 64 codes, 0 steps down | 64 / 0 at tt, slow and fast; hist_dnl_lsb 0.26, 0.26, 0.27 | schematic, encoder co-simulated | umafold, ramp |
 | dnl, missing_codes at 1.08/1.32 V, 0/100 C | 0.5 LSB, 0 | 0.10-0.12 LSB, none missing | schematic | umafold, static at 3 corners x 4 points |
 | the same on the extracted core | 0.5 LSB, 0 | tt 0.102, slow 0.114, fast 0.104 LSB, none missing | extracted | core, static (CI reads tt) |
 | tl_sigma at slow, mean of 40 | 1.8 mV | 1.31 mV | schematic | umafold, sigma |
 | bw_folded at slow, 1.08 V, 100 C | 400 MHz | 112 MHz (delay spread 29 ps) | schematic | umafold, bw |
-| the same on the extracted core | 400 MHz | BWEXT | extracted | core, bw |
+| the same on the extracted core | 400 MHz | BWEXT | extracted | make extracted (outside CI) |
 | power at tt, encoder included | 5 mW (stretch 3.5) | 4.55 mW | schematic, encoder as kit cells | umafold, power |
 | nmc_yield, sndr, model_agreement | 90 %, 33 dB, 0.15 LSB | not measured: the model is not built | - | - |
 | encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive encoder test passes) | - | - |
@@ -131,7 +131,7 @@ The configurations are these.
 | configuration | kind | what it judges |
 |---|---|---|
 | signoff/umafold.toml | models | every locked row and the project's own rows: the preprocessor with its ladder and bias extracted and the other leaves as schematics, the comparators, the whole circuit |
-| signoff/core.toml | models | dnl, missing codes and bandwidth of the preprocessor with all six leaves extracted, at the three corners |
+| signoff/core.toml | models | dnl and missing codes of the preprocessor with all six leaves extracted, at typical |
 | signoff/{ladder,string,ring,bias,preamp,folder}.toml | analog | each drawn leaf: DRC, LVS, extraction and one row on the cell alone |
 
 CITIME

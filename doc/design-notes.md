@@ -956,7 +956,7 @@ This table answers each.
 |---|---|---|---|
 | V6: the ring is one slow node; each folder charges about 114 fF, 63 % of it comparator input | medium | Agreed and confirmed: benches/gbw.sp at slow, 100 C with comparator stand-ins of 0, 9 and 18 fF reads 141, 118 and 97 MHz at phase 2 (the whole chain; the review's ring-only model gave 386, 207, 140). The comparator input is the lever that costs no power; the fine comparators belong to another block, and the 18 fF budget stands. The section-2 table now counts a quarter of the tap comparators on each folded node. | gbw runs named here; bw bench |
 | V7: SNDR at slow, 100 C wants about 250 MHz after the folds | high | Not met and not mendable within 5 mW in this chain (V6's gain-bandwidth; the power bench reads 4.85 mW at tt). Recorded as a risk to the model's SNDR row: the model must take its bandwidth and delays from the block runs at slow, 100 C and will show whether 33 dB holds. Not tried: a PTAT part in the bias (it needs current that the power row does not leave). | model row (not built) |
-| V8: the ring spreads the fine delays by 187 ps | low | Done: 9 kOhm at the phase-0 comparator inputs and 3 kOhm at phases 1 and 3, plus the string's delayed taps for F1 and F3 (which read preamp nodes): delay_spread_ps 32-35 at slow, 100 C. The kick bench must be rerun with these source resistances (phase 0 now sees about 16 kOhm); the interface note says so. | bw bench; kick bench (other block) |
+| V8: the ring spreads the fine delays by 187 ps | low | Done: 9 kOhm at the phase-0 comparator inputs and 3 kOhm at phases 1 and 3, plus the string's delayed taps for F1 and F3 (which read preamp nodes): delay_spread_ps 32-35 at slow, 100 C. The comparator benches take these source resistances (phase 0 sees about 16 kOhm; section "Comparator and clock buffer"). | bw bench; kick bench (other block) |
 | V9: coarse-fine skew of about 1.4 ns eats the bit-synchronisation margin | medium | Done: 68 kOhm of rppd and 8 fF of MIM at each coarse tap in the string: delay_coarse_ps 2350 against delay_fine_ps 2284 at slow, 100 C (939 before), at a cost of 3 MHz of f3db_mhz (108.2 to 105.2). A 20 kOhm / 55 fF version loaded the string and cost 13 MHz, so the small capacitor and large resistor were taken. The coarse offset budget is the coarse comparators' (not budgeted here). | bw bench (delay_fine_ps, delay_coarse_ps) |
 | V10: F1 and F3 read preamp nodes and get less averaging | low | Checked with the 12 hand mismatch samples at slow, 0 C: random sigma at phase 0 is 0.77 (F0), 1.06 (F1), 1.00 (F2) and 1.01 mV (F3), and 0.92-0.98 mV by phase; 12 samples carry about 20 % sampling error, so F1 and F3 are not shown worse than F2. The string is 5.5 kOhm a half pitch (11 kOhm between preamp nodes), the review's less favourable case. | hand mismatch runs; the sigma bench split by folder (not run) |
 ## Input feedthrough into the ladder (second review of the plan, case 2)
@@ -1234,7 +1234,8 @@ noted in signoff/core.toml before the coarse taps, with another ngspice run shar
 
 So the locked rows are read in signoff/umafold.toml with the ladder and bias extracted and the
 other leaves as schematics, and signoff/core.toml simulates the preprocessor with all six leaves
-extracted: dnl and missing codes at tt in CI, bandwidth at slow, 100 C. Its static run at tt, slow
+extracted: dnl and missing codes at tt in CI. Its bandwidth at slow, 100 C takes about 30
+CPU-minutes, so it is `make extracted` outside CI (result below). Its static run at tt, slow
 and fast once (the whole `signoff run signoff/core.toml` of this tree, before CI was cut to tt)
 read dnl_lsb 0.102, 0.114 and 0.104 with no missing code and inl_rms_mv 0.43, 0.50 and 0.37,
 against 0.102, 0.114 and 0.104 LSB and 0.43, 0.50 and 0.37 mV with the same leaves as schematics
