@@ -59,21 +59,21 @@ rows and the cell pictures.
 
 ## 3. Results
 
-Every figure below comes from `signoff run` of its configuration on this tree (schematic leaves
-with the ladder and bias extracted in signoff/umafold.toml, every leaf extracted in
-signoff/core.toml), or from the `signoff sim` run named. No figure comes from a model yet: the
-real-number model is the next part to be built.
+Every figure below comes from the CI's `signoff run` of the configuration named, on a clean clone
+(schematic leaves with the ladder and bias extracted in signoff/umafold.toml, every leaf extracted
+in signoff/core.toml and in the analog configurations), or from the make target named. No figure
+comes from a model yet: the real-number model is the next part to be built.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | function_tt: ramp code errors at tt | 0 | 0 | schematic, encoder co-simulated | umafold, ramp at tt |
 | ramp_codes, ramp_monotonic | 64 codes, 0 steps down | 64 / 0 at tt, slow and fast; hist_dnl_lsb 0.26, 0.26, 0.27 | schematic, encoder co-simulated | umafold, ramp |
 | dnl, missing_codes at 1.08/1.32 V, 0/100 C | 0.5 LSB, 0 | 0.10-0.12 LSB, none missing | schematic | umafold, static at 3 corners x 4 points |
-| the same on the extracted core | 0.5 LSB, 0 | tt 0.102, slow 0.114, fast 0.104 LSB, none missing | extracted | core, static (CI reads tt) |
-| tl_sigma at slow, mean of 40 | 1.8 mV | 1.31 mV | schematic | umafold, sigma |
+| the same on the extracted core | 0.5 LSB, 0 | 0.102 LSB at tt, none missing (0.114 at slow, 0.104 at fast in one run outside CI) | extracted | core, static |
+| tl_sigma at slow, mean of 40 | 1.8 mV | 1.30 mV | schematic | umafold, sigma |
 | bw_folded at slow, 1.08 V, 100 C | 400 MHz | 112 MHz (delay spread 29 ps) | schematic | umafold, bw |
-| the same on the extracted core | 400 MHz | BWEXT | extracted | make extracted (outside CI) |
-| power at tt, encoder included | 5 mW (stretch 3.5) | 4.55 mW | schematic, encoder as kit cells | umafold, power |
+| the same on the extracted core | 400 MHz | 90 MHz (delay spread 67 ps) | extracted | make extracted (outside CI) |
+| power at tt, encoder included | 5 mW (stretch 3.5) | 4.46 mW | schematic, encoder as kit cells | umafold, power |
 | nmc_yield, sndr, model_agreement | 90 %, 33 dB, 0.15 LSB | not measured: the model is not built | - | - |
 | encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive encoder test passes) | - | - |
 | encoder_period, slacks, route | 5 ns, 0, 0 | not measured: the encoder's flow is not built | - | - |
@@ -134,4 +134,10 @@ The configurations are these.
 | signoff/core.toml | models | dnl and missing codes of the preprocessor with all six leaves extracted, at typical |
 | signoff/{ladder,string,ring,bias,preamp,folder}.toml | analog | each drawn leaf: DRC, LVS, extraction and one row on the cell alone |
 
-CITIME
+## 6. CI time
+
+One .ci/run on a clean clone with an empty HOME took 1916 s on 8 cores and exited 0, every
+configuration SIGNOFF PASS but umafold, SIGNOFF OPEN with every failure on the pending list. Its
+CPU-minutes were not counted, because that run's `times` sat in a pipeline and read zero; .ci/run
+now prints them. The three ramps take about 25 CPU-minutes each and the 40 sigma samples about one
+each, so the whole run is near the 150 CPU-minute budget (signoff/pending, ci_time).

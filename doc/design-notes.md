@@ -1235,7 +1235,10 @@ noted in signoff/core.toml before the coarse taps, with another ngspice run shar
 So the locked rows are read in signoff/umafold.toml with the ladder and bias extracted and the
 other leaves as schematics, and signoff/core.toml simulates the preprocessor with all six leaves
 extracted: dnl and missing codes at tt in CI. Its bandwidth at slow, 100 C takes about 30
-CPU-minutes, so it is `make extracted` outside CI (result below). Its static run at tt, slow
+CPU-minutes, so it is `make extracted` outside CI: f3db_mhz 90.4 (folded 90.4, ring 90.8, string
+145.0) and delay_spread_ps 66.6 at slow, 100 C, against 112.5 MHz and 29 ps on the schematic
+leaves (20 CPU-minutes). The drawn wiring costs a fifth of the bandwidth and doubles the delay
+spread past the plan's 60 ps; the equalising resistors were sized on the schematic. Its static run at tt, slow
 and fast once (the whole `signoff run signoff/core.toml` of this tree, before CI was cut to tt)
 read dnl_lsb 0.102, 0.114 and 0.104 with no missing code and inl_rms_mv 0.43, 0.50 and 0.37,
 against 0.102, 0.114 and 0.104 LSB and 0.43, 0.50 and 0.37 mV with the same leaves as schematics
