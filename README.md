@@ -136,8 +136,8 @@ The configurations are these.
 
 ## 6. CI time
 
-One .ci/run on a clean clone with an empty HOME took 1916 s on 8 cores and exited 0, every
-configuration SIGNOFF PASS but umafold, SIGNOFF OPEN with every failure on the pending list. Its
-CPU-minutes were not counted, because that run's `times` sat in a pipeline and read zero; .ci/run
-now prints them. The three ramps take about 25 CPU-minutes each and the 40 sigma samples about one
-each, so the whole run is near the 150 CPU-minute budget (signoff/pending, ci_time).
+One .ci/run on a clean clone with an empty HOME took 2001 s on 8 cores and 142.5 CPU-minutes, and
+exited 0: every configuration SIGNOFF PASS but umafold, SIGNOFF OPEN with every failure on the
+pending list. On a 2-core machine that is about 75 minutes. The three ramps take about 24
+CPU-minutes each, against the 8 aimed at, and the 40 sigma samples about one each; the extracted
+core's bandwidth (20 CPU-minutes) runs outside CI as `make extracted`.
