@@ -50,26 +50,24 @@ make_deck benches/comp_offset.sp sigma_comp.sp "$SIGNOFF_NETLIST" none ".param c
 run_deck sigma_comp
 
 echo "fine_cm_v = $cm"
-if [ "$SIGNOFF_SEED" -gt "$breakdown_samples" ]; then
-  python3 -m measure.sigma "$dir/static.txt" "$dir/sigma_comp.log"
-  exit 0
-fi
 
 # nominal and one sweep per group
-python3 benches/mismatch_groups.py "$dir/cells_nominal.spice" "${leaves[@]}"
-make_deck benches/static.sp sigma_nominal.sp "$dir/cells_nominal.spice" static_nominal.txt ""
-run_deck sigma_nominal
-group_args=()
-for g in "${groups[@]}"; do
-  read -r name rest <<< "$g"
-  read -r -a rules <<< "$rest"
-  keep=()
-  for r in "${rules[@]}"; do keep+=(--keep "$r"); done
-  python3 benches/mismatch_groups.py "$dir/cells_$name.spice" "${leaves[@]}" "${keep[@]}"
-  make_deck benches/static.sp "sigma_$name.sp" "$dir/cells_$name.spice" "static_$name.txt" ""
-  run_deck "sigma_$name"
-  group_args+=(--group "$name=$dir/static_$name.txt")
-done
+breakdown_args=()
+if [ "$SIGNOFF_SEED" -le "$breakdown_samples" ]; then
+  python3 benches/mismatch_groups.py "$dir/cells_nominal.spice" "${leaves[@]}"
+  make_deck benches/static.sp sigma_nominal.sp "$dir/cells_nominal.spice" static_nominal.txt ""
+  run_deck sigma_nominal
+  breakdown_args=(--nominal "$dir/static_nominal.txt")
+  for g in "${groups[@]}"; do
+    read -r name rest <<< "$g"
+    read -r -a rules <<< "$rest"
+    keep=()
+    for r in "${rules[@]}"; do keep+=(--keep "$r"); done
+    python3 benches/mismatch_groups.py "$dir/cells_$name.spice" "${leaves[@]}" "${keep[@]}"
+    make_deck benches/static.sp "sigma_$name.sp" "$dir/cells_$name.spice" "static_$name.txt" ""
+    run_deck "sigma_$name"
+    breakdown_args+=(--group "$name=$dir/static_$name.txt")
+  done
+fi
 
-python3 -m measure.sigma "$dir/static.txt" "$dir/sigma_comp.log" \
-  --nominal "$dir/static_nominal.txt" "${group_args[@]}"
+python3 -m measure.sigma "$dir/static.txt" "$dir/sigma_comp.log" "${breakdown_args[@]}"

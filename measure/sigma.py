@@ -54,10 +54,16 @@ def read_offsets(path):
     return values
 
 
-def figures(vd, sig, offsets):
+def whole_transitions(vd, sig, what):
+    """(T, slope) of a sweep whose 63 transitions are all found; otherwise MeasureError."""
     T, slope, _ = transitions(vd, sig)
     if not np.all(np.isfinite(T)):
-        raise MeasureError(f"transitions {list(np.flatnonzero(~np.isfinite(T)) + 1)} not found")
+        raise MeasureError(f"{what}: transitions {list(np.flatnonzero(~np.isfinite(T)) + 1)} not found")
+    return T, slope
+
+
+def figures(vd, sig, offsets):
+    T, slope = whole_transitions(vd, sig, "sweep")
     moved = add_offsets(T, slope, offsets)
     return {
         "tl_sigma_mv": tl_sigma(moved),
@@ -66,19 +72,12 @@ def figures(vd, sig, offsets):
     }
 
 
-def whole_transitions(vd, sig, what):
-    T = transitions(vd, sig)[0]
-    if not np.all(np.isfinite(T)):
-        raise MeasureError(f"{what}: transitions {list(np.flatnonzero(~np.isfinite(T)) + 1)} not found")
-    return T
-
-
 def breakdown(nominal, groups):
     """sigma_systematic_mv and sigma_<name>_mv from (vd, sig) sweeps: nominal, {name: sweep}."""
-    T0 = whole_transitions(*nominal, "nominal sweep")
+    T0 = whole_transitions(*nominal, "nominal sweep")[0]
     out = {"sigma_systematic_mv": tl_sigma(T0)}
     for name, sweep in groups.items():
-        out[f"sigma_{name}_mv"] = tl_sigma(whole_transitions(*sweep, f"group {name}") - T0)
+        out[f"sigma_{name}_mv"] = tl_sigma(whole_transitions(*sweep, f"group {name}")[0] - T0)
     return out
 
 
