@@ -5,7 +5,8 @@
 .param vdd=1.2
 .param vid=2m
 * source impedance per leg: the fine input at phase 0 (ring tap and its 9 kOhm delay resistor,
-* 15.7 kOhm at slow, the highest), the coarse input at the string (4.3 kOhm at slow); common
+* 15.7 kOhm at slow, the highest), the coarse input at the string (4.3 kOhm at slow) behind the
+* coarse tap's own delay resistor and MIM, drawn here from the kit as in the string; common
 * modes: fine 0.25-0.45 V about the 0.28-0.37 V the folded nodes give, coarse about the
 * string's VDD - 0.17..0.23 V
 .param rring=16k
@@ -70,8 +71,12 @@ vcn   csn    0      pwl(0 {cmc1+vid/2} 4.7n {cmc1+vid/2} 4.8n {cmc1-vid/2} 9.7n 
 +                   9.8n {cmc1+vid/2} 14.7n {cmc1+vid/2} 14.8n {cmc2-vid/2} 19.7n {cmc2-vid/2}
 +                   19.8n {cmc2+vid/2} 24.7n {cmc2+vid/2} 24.8n {cmc3-vid/2} 29.7n {cmc3-vid/2}
 +                   29.8n {cmc3+vid/2})
-rcp   csp    cinp   {rstr}
-rcn   csn    cinn   {rstr}
+rcp   csp    ctp    {rstr}
+rcn   csn    ctn    {rstr}
+xdcp  ctp    cinp   0      rppd        w=0.5u  l=62.5u
+xdcn  ctn    cinn   0      rppd        w=0.5u  l=62.5u
+xmcp  cinp   0      cap_cmim    w=4.6u  l=4.6u
+xmcn  cinn   0      cap_cmim    w=4.6u  l=4.6u
 xwcp  cinp   0      cparasitic  c=10f
 xwcn  cinn   0      cparasitic  c=10f
 xc    cinp   cinn   ckc    cq   cqb   vddc  0  comparator_coarse

@@ -9,8 +9,9 @@
 .param vdd=1.2
 .param tclk=5n
 * solver
-* KLU and reltol 1e-3 over the sign-off options, since the figures are codes; 3e-3 was faster
-* but stopped at slow after 75 ns on a time step too small, the matrix singular at ring tap S6N
+* KLU and reltol 1e-3 over the sign-off options, since the figures are codes; at slow, reltol
+* 3e-3 stopped after 75 ns on a time step too small (the matrix singular at ring tap S6N),
+* trapezoidal integration at 860 ns, and trtol 14 at 566 ns
 .option klu reltol=1e-3
 vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_s clk 50

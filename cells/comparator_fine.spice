@@ -28,17 +28,19 @@ xenp  EN    E2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 * about the same rate from CM 0.25 to 0.45 V, and the pair runs at a higher gm/Id where the
 * full tail gave it 0.8 V of VSG (at 4u DIP and DIN passed the release level within 0.35 ns
 * at CM 0.25 V, before the pair had built its gain, and the decision came late);
-* pair 1.5 um2 a device (2.2 mV um / sqrt(1.5) = 1.8 mV each), L = 0.25u near the lowest Vth
-* (halo); 6u, not 8u: 8 fJ less a cycle for the power budget, at about 0.3 mV more offset
+* pair 2.25 um2 a device (2.2 mV um / sqrt(2.25) = 1.5 mV each), L = 0.25u near the lowest Vth
+* (halo); 9u, not 6u: the wider pair also runs at a higher gm/Id on the same tail, so DIP and DIN
+* part further before the release, and the latch and release devices count less at the input
+* (offset 5.6 to 4.4 mV rms over eight samples at slow, 13.5 fF of input, 17 fJ more a cycle)
 xmt   TAIL  TG    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
-xm1   DIP   INP   TAIL  VDD  sg13_lv_pmos  w=6u    l=0.25u  ng=4
-xm2   DIN   INN   TAIL  VDD  sg13_lv_pmos  w=6u    l=0.25u  ng=4
+xm1   DIP   INP   TAIL  VDD  sg13_lv_pmos  w=9u    l=0.25u  ng=6
+xm2   DIN   INN   TAIL  VDD  sg13_lv_pmos  w=9u    l=0.25u  ng=6
 
 * neutralisation
 * each input also sees the opposite drain through a dummy of half its width (two overlaps),
 * so the pair's Miller charge reaches INP and INN alike and the kick is common mode
-xk1   DIN   INP   DIN   VDD  sg13_lv_pmos  w=3u    l=0.25u  ng=2
-xk2   DIP   INN   DIP   VDD  sg13_lv_pmos  w=3u    l=0.25u  ng=2
+xk1   DIN   INP   DIN   VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
+xk2   DIP   INN   DIP   VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
 
 * integrator reset
 * a few fF each to discharge in well under a clock phase
@@ -55,12 +57,13 @@ xp2   ON    DIN   VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
 
 * latch
 * its own NMOS tail, so the regeneration does not wait for the input current; tail 1u, since
-* at 0.5u OP and ON sagged together to VDD/2 at CM 0.25 V and took 0.4 ns to part; long nmos
-* (1u x 0.5u: 3.9 mV of Vth sigma)
+* at 0.5u OP and ON sagged together to VDD/2 at CM 0.25 V and took 0.4 ns to part; long nmos,
+* 2u x 0.5u (2.8 mV of Vth sigma), since at 1u the nmos pair was the largest share of the offset
+* (3.4 mV rms of 5.6); the pmos share is 0.6 mV, because they turn on only once OP and ON part
 xl1   OP    ON    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 xl2   ON    OP    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
-xl3   OP    ON    LT    VSS  sg13_lv_nmos  w=1u    l=0.5u
-xl4   ON    OP    LT    VSS  sg13_lv_nmos  w=1u    l=0.5u
+xl3   OP    ON    LT    VSS  sg13_lv_nmos  w=2u    l=0.5u
+xl4   ON    OP    LT    VSS  sg13_lv_nmos  w=2u    l=0.5u
 xlt   LT    EN    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u
 
 * buffers

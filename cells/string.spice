@@ -81,19 +81,21 @@ xd18p  A18P  D18P  VSS   rppd  w=1u  l=10.3u
 xd18n  A18N  D18N  VSS   rppd  w=1u  l=10.3u
 
 * coarse taps
-* 68 kOhm into 8 fF of MIM and the coarse comparator delay the coarse inputs by about 1.4 ns, as long
-* as the fine path from the string through X and the ring, so coarse and fine agree on a moving input
-xk5p   A5P   K5P   VSS   rppd      w=0.5u  l=130.5u
-xk5n   A5N   K5N   VSS   rppd      w=0.5u  l=130.5u
-xk9p   A9P   K9P   VSS   rppd      w=0.5u  l=130.5u
-xk9n   A9N   K9N   VSS   rppd      w=0.5u  l=130.5u
-xk13p  A13P  K13P  VSS   rppd      w=0.5u  l=130.5u
-xk13n  A13N  K13N  VSS   rppd      w=0.5u  l=130.5u
-xck5p  K5P   VSS   cap_cmim  w=2.3u  l=2.3u
-xck5n  K5N   VSS   cap_cmim  w=2.3u  l=2.3u
-xck9p  K9P   VSS   cap_cmim  w=2.3u  l=2.3u
-xck9n  K9N   VSS   cap_cmim  w=2.3u  l=2.3u
-xck13p K13P  VSS   cap_cmim  w=2.3u  l=2.3u
-xck13n K13N  VSS   cap_cmim  w=2.3u  l=2.3u
+* 32 kOhm into 32 fF of MIM and the coarse comparator delay the coarse inputs by about as long as
+* the fine path from the string through X and the ring (89 ps apart at slow, 100 C), so coarse and
+* fine agree on a moving input; the first cut's 68 kOhm and 8 fF gave the same delay, but the
+* comparator's kick reached 2.7 mV through them at fast (1.6 mV now)
+xk5p   A5P   K5P   VSS   rppd      w=0.5u  l=62.5u
+xk5n   A5N   K5N   VSS   rppd      w=0.5u  l=62.5u
+xk9p   A9P   K9P   VSS   rppd      w=0.5u  l=62.5u
+xk9n   A9N   K9N   VSS   rppd      w=0.5u  l=62.5u
+xk13p  A13P  K13P  VSS   rppd      w=0.5u  l=62.5u
+xk13n  A13N  K13N  VSS   rppd      w=0.5u  l=62.5u
+xck5p  K5P   VSS   cap_cmim  w=4.6u  l=4.6u
+xck5n  K5N   VSS   cap_cmim  w=4.6u  l=4.6u
+xck9p  K9P   VSS   cap_cmim  w=4.6u  l=4.6u
+xck9n  K9N   VSS   cap_cmim  w=4.6u  l=4.6u
+xck13p K13P  VSS   cap_cmim  w=4.6u  l=4.6u
+xck13n K13N  VSS   cap_cmim  w=4.6u  l=4.6u
 
 .ends string

@@ -160,8 +160,9 @@ in signoff/pending.
        7.1-8.0 LSB of the 8 LSB that bit synchronisation tolerates, leaving 0.1-0.9 LSB for
        the coarse offset
      - medium
-     - a matched RC of about 1.5 ns at the three coarse inputs, and a budget for the coarse
-       offset
+     - a matched RC at the three coarse inputs, 32 kOhm of rppd into 32 fF of MIM (68 kOhm and
+       8 fF at first, whose node held the coarse comparator's kick at 2.7 mV), and a budget for
+       the coarse offset
      - the model with the coarse path's delay from the block run, counting 16-LSB errors; ramp
        at every corner
    * - V10

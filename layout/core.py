@@ -303,13 +303,14 @@ def string():
 
 
 def coarse(c, anchors, pitch):
-    """The six coarse taps under the string: each 68 kOhm rppd folded into five series
-    segments of 0.5u x 26.1u (A node on top of the last, K node at the bottom of the first),
+    """The six coarse taps under the string: each 32 kOhm rppd folded into five series
+    segments of 0.5u x 12.5u (A node on top of the last, K node at the bottom of the first),
     one row at the string's pitch between two dummies, and under each its MIM to VSS. Each A
     node reaches its segment through a Metal2 track of its own, levels 3 to 8, and the riser
-    placed by string(). The four folds add about 280 Ohm of contact heads, 0.4 % of the
-    68 kOhm that sets the coarse delay. Returns the lowest y drawn."""
-    count, w, l = 5, 0.5, 26.1
+    placed by string(). The four folds add about 280 Ohm of contact heads, 0.9 % of the
+    32 kOhm that sets the coarse delay. Returns the lowest y drawn."""
+    count, w, l = 5, 0.5, 12.5
+    mim = 4.6
     head = -0.43 - 9 * PITCH
     y0 = head - 0.43 - l
     x0 = 10.25
@@ -339,17 +340,18 @@ def coarse(c, anchors, pitch):
         c.box(METAL1, xk - width / 2, yv, xk + width / 2, yk)
         c.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1",
                               "vn_columns": 1, "vn_rows": 1}, xk, yv)
-        cx, cy = xk - 1.15, yv - 1.5 - 2.3
-        c.pcell("cmim", {"w": "2.3u", "l": "2.3u"}, cx, cy)
+        cx, cy = xk - mim / 2, yv - 1.5 - mim
+        c.pcell("cmim", {"w": "%gu" % mim, "l": "%gu" % mim}, cx, cy)
         c.box(TOPMETAL1, xk - 0.82, cy + 0.52, xk + 0.82, yv + 0.82)
-        xg = cx + 2.3 + 1.5
+        xg = cx + mim + 1.5
+        yg = cy + mim / 2
         c.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
-                              "vn_columns": 1, "vn_rows": 1}, xg, cy + 1.15)
-        c.box(METAL5, cx + 2.8, cy + 0.84, xg + 0.35, cy + 1.46)
-        c.pins.append(("VSS", xg, cy + 1.15, 0.2))
+                              "vn_columns": 1, "vn_rows": 1}, xg, yg)
+        c.box(METAL5, cx + mim + 0.5, yg - 0.31, xg + 0.35, yg + 0.31)
+        c.pins.append(("VSS", xg, yg, 0.2))
         # a stack's own landing pads on Metal2 to Metal4 are under the minimum area (M2.d)
         for layer in (METAL2, METAL3, METAL4):
-            for x, y in ((xk, yv), (xg, cy + 1.15)):
+            for x, y in ((xk, yv), (xg, yg)):
                 c.box(layer, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
         c.label(out, xk, yk + 0.15)
         low = min(low, cy - 0.6)

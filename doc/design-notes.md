@@ -96,6 +96,13 @@ first built. Items 7-13 are its design failures; items 1-6 above are the first c
    at the sine's peak slope, the whole bit-synchronisation tolerance. Fix: a delayed copy of each coarse
    tap in the string (68 kOhm of rppd, 8 fF of MIM): 2.35 ns. A first version with 20 kOhm and 55 fF
    loaded the string midpoints at 100 MHz and cost 13 MHz of f3db_mhz; this one costs 3 MHz.
+14. **The coarse comparator's kick through its tap's delay** (the comparator bench first drove the
+   coarse comparator through the string's 4.5 kOhm alone). Drawn as built, with the tap's 68 kOhm
+   and 8 fF, the bench read 2.35 / 2.42 / 2.70 mV of differential kick at slow / tt / fast against
+   the 2 mV row. Cause: the high-impedance node holds the kick. Fix: 32 kOhm and 32 fF, the same
+   delay (delay_coarse_ps 2240 against delay_fine_ps 2329 at slow, 100 C), 1.48 / 1.54 / 1.64 mV.
+   Not kept: 33 kOhm and 24 fF (1.68 mV at fast, the coarse path 237 ps early) and 40 kOhm and
+   24 fF (1.85 mV at fast). The larger MIM loads the string midpoints: f3db_mhz 103.1 to 98.5.
 
 Figures of the second gain chain (schematic, `signoff sim signoff/umafold.toml static --corner C`,
 all 12 points). Each row gives the corner, then the four points in the order 1.08 V 0 C, 1.32 V 0 C,
@@ -196,13 +203,14 @@ not kept, so no picture of them is committed.
 
 Fine comparator (double-tail, PMOS input). A first cut as a PMOS-input StrongARM decided in
 1.4-1.9 ns at slow (design failure 5). The double-tail latch separates integration from
-regeneration: the input pair (6u x 0.25u each, 1.5 um2) charges DIP and DIN from VSS through a
+regeneration: the input pair (9u x 0.25u each, 2.25 um2) charges DIP and DIN from VSS through a
 narrow tail (2u), which limits the current at low common mode, so that DIP and DIN rise at about
 the same rate from CM 0.25 to 0.45 V and the pair keeps a higher gm/Id there. PMOS release
-devices (2u x 0.13u) hold OP and ON high until DIP or DIN passes VDD - |Vtp|, and a latch with its
-own NMOS tail (1u), enabled through three inverters about 0.1 ns after the input stage, then
+devices (2u x 0.13u) hold OP and ON high until DIP or DIN passes VDD - |Vtp|, and a latch (nmos
+2u x 0.5u) with its own NMOS tail (1u), enabled through three inverters about 0.1 ns after the
+input stage, then
 resolves OP and ON. The input pair's drains never see the latch swing, so the differential kick
-is only the integrating nodes' Miller charge, which the dummies (3u x 0.25u, source and drain on
+is only the integrating nodes' Miller charge, which the dummies (4.5u x 0.25u, source and drain on
 the opposite node) return to both inputs alike. The release devices and the latch tail are
 balanced so that the latch neither regenerates on its own offset before the input stage has
 built its gain (design failure 6) nor waits with OP and ON sagged together (design failure 13).
@@ -223,11 +231,19 @@ are off), so the encoder still captures on CLK falling.
 
 ### Figures (schematic)
 
+The table below was read before the offset attempts (doc/attempts/comparator_offset.md), which
+widened the input pair to 9u and the latch nmos to 2u. The cells as they now stand read, by the
+same command, 0.85 / 0.56 / 0.47 ns of fine decision at slow / tt / fast, 13.5-13.6 fF of fine
+input, 0.95 / 1.47 / 1.17 mV of fine kick and 133 fJ a cycle at slow, with no wrong decision; the
+coarse comparator is unchanged.
+
 benches/comparator.sp through `signoff sim signoff/umafold.toml comparator --corner C` (slow: ss,
 1.08 V, 0 C, wcs; tt: 1.2 V, 25 C; fast: ff, 1.32 V, 100 C, bcs); +-2 mV; fine at common modes
 0.25 / 0.35 / 0.45 V through 16 kOhm + 10 fF per leg (phase 0, the highest source impedance the
 preprocessor gives: the ring tap and its 9 kOhm delay resistor, 15.7 kOhm at slow); coarse at
-VDD - 0.3 / - 0.2 / - 0.12 V through 4.5 kOhm + 10 fF (the string, 4.3 kOhm at slow).
+VDD - 0.3 / - 0.2 / - 0.12 V through 4.5 kOhm + 10 fF (the string, 4.3 kOhm at slow). The bench
+now adds the coarse tap's own rppd and MIM (design failure 14 of the preprocessor), so its coarse
+kick reads 1.48 / 1.54 / 1.64 mV at slow / tt / fast, against the table's figures through 4.5 kOhm.
 
 | figure | slow | slow, 100 C | tt | fast |
 |---|---|---|---|---|
@@ -386,12 +402,13 @@ the real impedances, so tl_sigma carries it.
   L = 0.25u, 163 fJ in all): input stage 50-63 fJ (DIP and DIN reach VDD before
   the self-timed reset), release devices and latch 37-52 fJ, output logic 31-35 fJ, clock and
   enable 28 fJ. Not run: the power bench with these cells.
-- Offset at slow: 4.78 mV pooled over seeds 1-5 at 0.28 V through the preprocessor's impedances,
-  against 3.5 mV (5.30 mV for the first cut). The latch nmos (3.4 mV on seed 1) still weigh more
-  than the pair (2.0 mV); larger latch nmos or release devices cost 7-21 fJ each (see the
-  offsets above), which the power budget does not leave. Next: cancel the common-mode kick
-  (probably it cuts the pair's VSG during integration through the source impedance) or a
-  latch enable timed by a replica of the integration.
+- Offset at slow: 3.83 mV, the mean of the 40 sigma samples' rms, against 3.5 mV, after three
+  recorded attempts (doc/attempts/comparator_offset.md). The input pair alone gives about 2.6 mV;
+  a pair large enough for 3.5 mV would put about 17 fF on each input and take more off bw_folded.
+  Not tried: cancelling the common-mode kick (probably it cuts the pair's VSG during integration
+  through the source impedance) or a latch enable timed by a replica of the integration.
+- Energy after the offset attempts: 133 fJ a cycle at slow against 115 fJ (fine, Q toggling); the
+  power bench in CI carries it.
 - Common-mode kick: 124 mV (slow) to 350 mV (fast) through 16 kOhm, about what the first cut gave.
 - The offset search takes 50-66 s a sample at slow on this machine (41 s when first timed); the
   30 s aim was not worked on.
@@ -1174,7 +1191,7 @@ The table below gives each cell's contents and matching, and its area as signoff
 | Cell | Contents | Matching | Area (um2) |
 |---|---|---|---|
 | ladder | 20 rppd segments 1u x 2.2u | one row of unit segments, a dummy at each end, taps strapped head to head in Metal1 | 259 |
-| string | 2 x 18 segments, 4 terminations, 20 delay taps, 6 coarse taps 0.5u x 130.5u, 6 MIM 2.3u x 2.3u | P and N segments alternate in one row, so each P node sits beside its N node; a dummy at each end. Under the row, each coarse tap folded into five series segments of 26.1u, all 30 in one row at the string's pitch between two dummies, P and N of a tap side by side, its MIM (top plate to the K port, bottom plate to VSS) under it | 6523 |
+| string | 2 x 18 segments, 4 terminations, 20 delay taps, 6 coarse taps 0.5u x 62.5u, 6 MIM 4.6u x 4.6u | P and N segments alternate in one row, so each P node sits beside its N node; a dummy at each end. Under the row, each coarse tap folded into five series segments of 12.5u, all 30 in one row at the string's pitch between two dummies, P and N of a tap side by side, its MIM (top plate to the K port, bottom plate to VSS) under it | 5562 |
 | ring | 2 x 16 segments 0.5u x 7.4u, 32 output taps | as the string; the loop closes on two Metal2 tracks under the row (the twist) | 2113 |
 | bias | 3 rppd, 4 NMOS, 3 PMOS | resistors as equal series segments; the PMOS diode and its copy crossed A B B A in one diffusion; NMOS mirror devices at one pitch between dummies | 1592 |
 | preamp | 4 input devices, 2 tails, 2 loads | each pair and the tail pair crossed finger by finger (A B B A A B B A ...), a dummy finger at each end | 1213 |
@@ -1238,7 +1255,10 @@ extracted: dnl and missing codes at tt in CI. Its bandwidth at slow, 100 C takes
 CPU-minutes, so it is `make extracted` outside CI: f3db_mhz 90.4 (folded 90.4, ring 90.8, string
 145.0) and delay_spread_ps 66.6 at slow, 100 C, against 112.5 MHz and 29 ps on the schematic
 leaves (20 CPU-minutes). The drawn wiring costs a fifth of the bandwidth and doubles the delay
-spread past the plan's 60 ps; the equalising resistors were sized on the schematic. Its static run at tt, slow
+spread past the plan's 60 ps; the equalising resistors were sized on the schematic. With the fine
+comparator's wider pair and the coarse taps' 32 kOhm and 32 fF, `make extracted` read f3db_mhz 81.1
+(folded 81.1, ring 81.7, string 134.3) and delay_spread_ps 77.5 (delay_fine_ps 2773.5,
+delay_coarse_ps 2439.5), against 98.5 MHz and 31 ps on the schematic leaves. Its static run at tt, slow
 and fast once (the whole `signoff run signoff/core.toml` of this tree, before CI was cut to tt)
 read dnl_lsb 0.102, 0.114 and 0.104 with no missing code and inl_rms_mv 0.43, 0.50 and 0.37,
 against 0.102, 0.114 and 0.104 LSB and 0.43, 0.50 and 0.37 mV with the same leaves as schematics
