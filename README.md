@@ -70,10 +70,10 @@ comes from a model yet: the real-number model is the next part to be built.
 | ramp_codes, ramp_monotonic | 64 codes, 0 steps down | 64 / 0 at tt, slow and fast; hist_dnl_lsb 0.26, 0.26, 0.27 | schematic, encoder co-simulated | umafold, ramp |
 | dnl, missing_codes at 1.08/1.32 V, 0/100 C | 0.5 LSB, 0 | 0.10-0.12 LSB, none missing | schematic | umafold, static at 3 corners x 4 points |
 | the same on the extracted core | 0.5 LSB, 0 | 0.102 LSB at tt, none missing (0.114 at slow, 0.104 at fast in one run outside CI) | extracted | core, static |
-| tl_sigma at slow, mean of 40 | 1.8 mV | 1.30 mV | schematic | umafold, sigma |
-| bw_folded at slow, 1.08 V, 100 C | 400 MHz | 112 MHz (delay spread 29 ps) | schematic | umafold, bw |
-| the same on the extracted core | 400 MHz | 90 MHz (delay spread 67 ps) | extracted | make extracted (outside CI) |
-| power at tt, encoder included | 5 mW (stretch 3.5) | 4.46 mW | schematic, encoder as kit cells | umafold, power |
+| tl_sigma at slow, mean of 40 | 1.8 mV | 1.24 mV | schematic | umafold, sigma |
+| bw_folded at slow, 1.08 V, 100 C | 400 MHz | 98.5 MHz (delay spread 31 ps) | schematic | umafold, bw |
+| the same on the extracted core | 400 MHz | 81 MHz (delay spread 77.5 ps) | extracted | make extracted (outside CI) |
+| power at tt, encoder included | 5 mW (stretch 3.5) | 4.51 mW | schematic, encoder as kit cells | umafold, power |
 | nmc_yield, sndr, model_agreement | 90 %, 33 dB, 0.15 LSB | not measured: the model is not built | - | - |
 | encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive encoder test passes) | - | - |
 | encoder_period, slacks, route | 5 ns, 0, 0 | not measured: the encoder's flow is not built | - | - |
@@ -85,22 +85,26 @@ The project's own rows, from the design review, are these.
 | end_t1, end_t63 at tt | +-0.25 LSB | -0.22, +0.22 LSB | schematic | umafold, static |
 | inl_systematic | 0.6 mV | 0.37-0.64 mV, missed at fast, 1.08 V, 100 C | schematic | umafold, static |
 | headroom | +50 mV | -28 to +58 mV, missed at 10 of 12 points | schematic | umafold, headroom |
-| comp_decision, comp_function | 1 ns, 0 | 0.88 / 0.51 / 0.39 ns at slow / tt / fast, no wrong decision | schematic | umafold, comparator |
-| comp_input_cap, comp_kick | 18 fF, 2 mV | 9.4 fF, 1.73 mV | schematic | umafold, comparator |
+| comp_decision, comp_function | 1 ns, 0 | 0.87 / 0.56 / 0.47 ns at slow / tt / fast, no wrong decision | schematic | umafold, comparator |
+| comp_input_cap, comp_kick | 18 fF, 2 mV | 13.6 fF, 1.64 mV (the coarse input, through its tap's 32 kOhm and 32 fF) | schematic | umafold, comparator |
 | each drawn leaf's own row | per cell | met at tt, slow and fast, DRC clean, LVS match | extracted | signoff/{cell}.toml |
 
 The figures that the plan asks besides the rows: gain from vd to the weakest ring phase 6.3 at
 slow, 0 C and 3.95 at slow, 100 C (plan 5); fold width 4.8-5.1 LSB at every point; fine comparator
-offset 4.7 mV rms at slow (plan 3.5); the sigma breakdown and the gain-bandwidth sums are in the
-design notes. The encoder has 161 cells and 3386 um2 (Yosys, typical Liberty) and passes 4352
-vectors against an independent reference. The drawn leaves measure 259 (ladder), 6523 (string), 2113
+offset 3.83 mV rms at slow (plan 3.5; three attempts in doc/attempts/comparator_offset.md); the 19
+comparators take 0.64 mW at tt with every Q toggling (plan 0.5); the sigma breakdown (systematic
+0.50, preamps 0.90, folder pairs 0.42, tails and sources 0.34, the rest 0.20, comparators 0.59 mV)
+and the gain-bandwidth sums are in the design notes. The encoder has 161 cells and 3386 um2 (Yosys, typical Liberty) and passes 4352
+vectors against an independent reference. The drawn leaves measure 259 (ladder), 5562 (string), 2113
 (ring), 1592 (bias), 1213 (preamp) and 6980 um2 (folder), signoff's CELL.area_um2; with 12 preamps
 and 4 folders they add to about 0.053 mm2 before the wiring between them, which is not drawn. The crossings (slow and cold, fast and hot at low supply, passives
 against transistors) are recorded in the design notes: every block keeps working there, and the
 misses are the headroom and INL rows already open.
 
 The rows still missed are in signoff/pending, with their best figures: bw_folded, whose three
-recorded attempts are in doc/attempts/bw_folded.md, headroom and inl_systematic.
+recorded attempts are in doc/attempts/bw_folded.md, headroom and inl_systematic. The ramp's CI
+time and the extracted leaves in signoff/umafold.toml have their recorded attempts in
+doc/attempts/ramp_time.md and doc/attempts/extracted_models.md.
 
 ## 4. Set-up and use
 
@@ -136,8 +140,8 @@ The configurations are these.
 
 ## 6. CI time
 
-One .ci/run on a clean clone with an empty HOME took 2001 s on 8 cores and 142.5 CPU-minutes, and
+One .ci/run on a clean clone with an empty HOME took 1926 s on 8 cores and 131.9 CPU-minutes, and
 exited 0: every configuration SIGNOFF PASS but umafold, SIGNOFF OPEN with every failure on the
-pending list. On a 2-core machine that is about 75 minutes. The three ramps take about 24
-CPU-minutes each, against the 8 aimed at, and the 40 sigma samples about one each; the extracted
-core's bandwidth (20 CPU-minutes) runs outside CI as `make extracted`.
+pending list. On a 2-core machine that is about 70 minutes. The three ramps take 21-22
+CPU-minutes each (1267-1335 s), against the 8 aimed at, and the 40 sigma samples about one each;
+the extracted core's bandwidth (20 CPU-minutes) runs outside CI as `make extracted`.

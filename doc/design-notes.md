@@ -1112,6 +1112,10 @@ tl_sigma_mv reads 1.31 mV mean over 40 samples (0.82-2.03; limit 1.8), met. The 
 reads 1.07 mV mean (tl_sigma_pre_mv) and the comparators' shifts 0.72 mV (comp_term_rms_mv), from
 4.74 mV rms of fine comparator offset (pooled over the 40 offset runs, plan 3.5 mV) over a gain
 near 6.5 at 0 C. The fine comparators sit at 0.28 V mean common mode (fine_cm_v, 0.25-0.32 V).
+With the fine comparator of the third offset attempt (doc/attempts/comparator_offset.md), the CI
+run of 2e1021e read tl_sigma 1.24 mV, tl_sigma_pre_mv 1.07 mV, comp_term_rms_mv 0.59 mV and 3.83
+mV mean of the offset runs' rms; its breakdown over samples 1-10: systematic 0.50, preamps 0.90,
+folder pairs 0.42, tails and sources 0.34, the rest 0.20 mV.
 
 The breakdown reruns the static sweep of each sample on the schematic leaves with mismatch kept on
 one group of devices alone (benches/mismatch_groups.py sets mm_ok=0 on the rest), and reads each
