@@ -58,8 +58,9 @@ xp2   ON    DIN   VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
 * latch
 * its own NMOS tail, so the regeneration does not wait for the input current; tail 1u, since
 * at 0.5u OP and ON sagged together to VDD/2 at CM 0.25 V and took 0.4 ns to part; long nmos,
-* 2u x 0.5u (2.8 mV of Vth sigma), since at 1u the nmos pair was the largest share of the offset
-* (3.4 mV rms of 5.6); the pmos share is 0.6 mV, because they turn on only once OP and ON part
+* 2u x 0.5u (3.9 mV of Vth sigma, 5.5 mV at 1u), since at 1u the nmos pair was the largest share
+* of the offset (3.4 mV rms of 5.6); the pmos share is 0.6 mV, because they turn on only once OP
+* and ON part
 xl1   OP    ON    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 xl2   ON    OP    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 xl3   OP    ON    LT    VSS  sg13_lv_nmos  w=2u    l=0.5u
