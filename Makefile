@@ -6,11 +6,13 @@
 #   make signoff    signoff run on every configuration in signoff/, then the pending list
 #   make crossings  shortest bench of each block at the crossings (outside CI)
 #   make extracted  bandwidth of the extracted core at slow, 100 C (outside CI)
+#   make datasheet  cell pictures and the datasheet's plots from the last sign-off run
+#   make model-compare  the model against the transistors on the feedthrough sine (outside CI)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/encoder/encoder.spice build/encoder/encoder_cosim.vvp
 
-.PHONY: all build deps test ramp signoff crossings extracted ci clean
+.PHONY: all build deps test ramp signoff crossings extracted datasheet model-compare ci clean
 all: build
 
 -include layout/layout.mk
@@ -21,7 +23,7 @@ $(ENCODER) &: rtl/encoder.sv rtl/encoder_cosim.sv flow/build_encoder.sh flow/ver
 	bash flow/build_encoder.sh
 
 deps:
-	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+	$(PYTHON) -c "import pytest, numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy matplotlib
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +40,14 @@ crossings: build
 
 extracted: build
 	signoff sim benches/extracted.toml bw --corner slow --at temp=100
+
+model-compare: build
+	bash model/compare.sh tt
+
+datasheet:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(MAKE) layout-png
+	$(PYTHON) doc/plots.py
 
 ci: test signoff
 

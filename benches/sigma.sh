@@ -7,9 +7,9 @@ dir="$SIGNOFF_DIR"
 root="$(pwd)"
 
 # breakdown groups: schematic leaves with mismatch on one group alone
-# Only the first ten samples carry the breakdown, which costs five more sweeps a sample; its
-# figures are means over those ten.
-breakdown_samples=10
+# Only the first four samples carry the breakdown, which costs five more sweeps a sample; its
+# figures are means over those four (ten until the model's benches needed the CI time).
+breakdown_samples=4
 leaves=(cells/ladder.spice cells/bias.spice cells/preamp.spice cells/string.spice
         cells/folder.spice cells/ring.spice)
 groups=(
@@ -19,34 +19,16 @@ groups=(
   "other          folder:x(c[pn]|r[pn]) ladder:.* string:.* ring:.* bias:.*"
 )
 
-# deck: header, cells, then the bench body with its own vdd and output file replaced
-make_deck() {
-  local body="$1" out="$2" cells="$3" table="$4" extra="$5"
-  { echo "* $(basename "$body") for sigma at $SIGNOFF_CORNER, sample $SIGNOFF_SEED"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $cells"
-    sed -e '1d' -e "s#^\.include \.\./#.include $root/#" -e "s#^\.include common.sp#.include $root/benches/common.sp#" \
-        -e "s#^\.param vdd=.*#.param vdd=$SIGNOFF_VDD#" -e "s#wrdata static.txt#wrdata $table#" \
-        -e "/^\.end$/d" "$body"
-    echo "$extra"
-    echo ".end"; } > "$dir/$out"
-}
-
-run_deck() {
-  if ! (cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2>&1); then
-    echo "sigma: ngspice failed on $1.sp; see $dir/$1.log" >&2
-    exit 1
-  fi
-}
+source benches/deck.sh
 
 # whole sample: every device with its mismatch
-make_deck benches/static.sp sigma_static.sp "$SIGNOFF_NETLIST" static.txt ""
+make_deck benches/static.sp sigma_static.sp "$SIGNOFF_NETLIST" ""
 run_deck sigma_static
 cm=$(sed -n 's/^fine_cm_v *= *\([-0-9.eE+]*\).*/\1/p' "$dir/sigma_static.log" | tail -1)
 [ -n "$cm" ] || { echo "sigma: no fine_cm_v in $dir/sigma_static.log" >&2; exit 1; }
 
 # fine comparators at the common mode that this sample's preprocessor gives
-make_deck benches/comp_offset.sp sigma_comp.sp "$SIGNOFF_NETLIST" none ".param cm=$cm"
+make_deck benches/comp_offset.sp sigma_comp.sp "$SIGNOFF_NETLIST" ".param cm=$cm"
 run_deck sigma_comp
 
 echo "fine_cm_v = $cm"
@@ -55,7 +37,7 @@ echo "fine_cm_v = $cm"
 breakdown_args=()
 if [ "$SIGNOFF_SEED" -le "$breakdown_samples" ]; then
   python3 benches/mismatch_groups.py "$dir/cells_nominal.spice" "${leaves[@]}"
-  make_deck benches/static.sp sigma_nominal.sp "$dir/cells_nominal.spice" static_nominal.txt ""
+  make_deck benches/static.sp sigma_nominal.sp "$dir/cells_nominal.spice" "" "s#wrdata static.txt#wrdata static_nominal.txt#"
   run_deck sigma_nominal
   breakdown_args=(--nominal "$dir/static_nominal.txt")
   for g in "${groups[@]}"; do
@@ -64,7 +46,7 @@ if [ "$SIGNOFF_SEED" -le "$breakdown_samples" ]; then
     keep=()
     for r in "${rules[@]}"; do keep+=(--keep "$r"); done
     python3 benches/mismatch_groups.py "$dir/cells_$name.spice" "${leaves[@]}" "${keep[@]}"
-    make_deck benches/static.sp "sigma_$name.sp" "$dir/cells_$name.spice" "static_$name.txt" ""
+    make_deck benches/static.sp "sigma_$name.sp" "$dir/cells_$name.spice" "" "s#wrdata static.txt#wrdata static_$name.txt#"
     run_deck "sigma_$name"
     breakdown_args+=(--group "$name=$dir/static_$name.txt")
   done

@@ -30,7 +30,8 @@ in signoff/pending.
      - high
      - majority with the twisted wrap (NOT b15 below b0, NOT b0 above b15), parity = NOT b0
      - tests/test_encoder.py over all 32 fine states, every coarse word and every single bubble;
-       ramp at tt (row function_tt)
+       ramp at tt (row function_tt); encoder_tb around the model, with the plain wrap planted as
+       a fault (tests/faults/encoder_plain_wrap.patch, 180 failures)
    * - R2
      - static sweep at tt: the open ends of the averaging line move T1 and T63 about 1 LSB
      - high
@@ -94,10 +95,14 @@ in signoff/pending.
      - gain-bandwidth table in the design notes; bw bench
    * - S2
      - a near-full-scale sine at fs/8 drives current through the reference gates into the ladder
-     - low
-     - the ladder's share is 0.46 mV rms at tt, below the level that needs a fix; the larger
-       dynamic error, the delay spread between fine signals, is equalised
-     - feedthrough bench; bw bench delay_spread_ps; a delay per fine signal in the model
+     - medium
+     - the first cut's share was 0.46 mV rms at tt, below the level that needs a fix, and the
+       delay spread between fine signals was equalised; the design as it stands moves each
+       quad's reference by 2.86 mV rms (4.61 mV peak) at its threshold, and the model carries it
+       (1.1 dB of SNDR at tt); a quarter-resistance ladder is the model's first SNDR attempt,
+       not kept (R3's 25 uA)
+     - feedthrough bench; bw bench delay_spread_ps; the model's ripple block run and a delay per
+       fine signal; make model-compare (design notes, "Real-number model")
    * - V1
      - an NMOS cascode gate referred to VSS serves 1.08 V or 1.32 V, never both
      - high
@@ -146,7 +151,9 @@ in signoff/pending.
      - high
      - a post-fold bandwidth near 250 MHz held as a target, reached through capacitance; the
        model row decides it
-     - the model's sndr row at every corner, from the block runs' own bandwidth and delays
+     - the model's sndr row at every corner, from the block runs' own bandwidth and delays:
+       missed, 31.78 dB at fast, 32.03 at slow, 32.61 at tt; three attempts in
+       doc/attempts/sndr.md
    * - V8
      - slow, 100 C: the ring alone spreads the fine delays by 187 ps against 60 ps, and the
        series resistors that equalise it lengthen the recovery from the comparators' kick
@@ -163,8 +170,8 @@ in signoff/pending.
      - a matched RC at the three coarse inputs, 32 kOhm of rppd into 32 fF of MIM (68 kOhm and
        8 fF at first, whose node held the coarse comparator's kick at 2.7 mV), and a budget for
        the coarse offset
-     - the model with the coarse path's delay from the block run, counting 16-LSB errors; ramp
-       at every corner
+     - the model with the coarse path's delay from the block run (1.47 ns after the string at
+       tt), its errors counted in the sndr row; ramp at every corner
    * - V10
      - slow, 0 C: F1 and F3 take preamp output nodes, which average the preamp offset less
        (1.15-1.31 mV against 1.0 mV), so phase 0 of those folders sums to 1.72-1.83 mV

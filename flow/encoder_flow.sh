@@ -1,0 +1,119 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------------------
+# encoder_flow.sh: routes the encoder with ORFS, times it at slow and fast
+# ------------------------------------------------------------------------------------------
+# Runs the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) on rtl/encoder.sv at
+# 200 MHz with flow/orfs/config.mk, in encoder_flow/ of $SIGNOFF_DIR (else build/), then times 6_final.odb with its
+# OpenRCX parasitics in OpenSTA at the kit's slow and fast Liberty, one corner loaded at a
+# time, 5 % derate (flow/orfs/encoder_sta.tcl). Prints, each read from a report:
+#   clock_period_ns   the period of the clock in the routed design's timing report
+#   setup_slack_ns    worst setup (and recovery) slack of slow and fast
+#   hold_slack_ns     worst hold (and removal) slack of slow and fast
+#   route_violations  DRC violations left by the detailed router (its DRC report, checked
+#                     against the count in its log)
+# A missing tool, report or figure exits non-zero with no figure printed.
+# Usage: bash flow/encoder_flow.sh          (from anywhere; about 3 CPU-minutes, 2 cores)
+set -euo pipefail
+
+ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+RUN="${SIGNOFF_DIR:-$ROOT/build}/encoder_flow"     # the bench's own run folder under signoff
+ORFS_CFG="$ROOT/flow/orfs"
+PLATFORM=ihp-sg13g2
+NICK=encoder
+VARIANT=base
+
+fail() { echo "encoder_flow: ERROR $*" >&2; exit 1; }
+
+# ---- Tools and inputs ----------------------------------------------------------------------
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+LIBDIR="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+SLOW_LIB="$LIBDIR/sg13g2_stdcell_slow_1p08V_125C.lib"
+FAST_LIB="$LIBDIR/sg13g2_stdcell_fast_1p32V_m40C.lib"
+for t in make openroad yosys; do
+  command -v "$t" >/dev/null || fail "$t not on PATH"
+done
+for f in "$FLOW_HOME/Makefile" "$ROOT/rtl/encoder.sv" "$ORFS_CFG/config.mk" \
+         "$ORFS_CFG/constraint.sdc" "$ORFS_CFG/make_tracks.tcl" "$ORFS_CFG/fastroute.tcl" \
+         "$ORFS_CFG/encoder_sta.tcl" "$SLOW_LIB" "$FAST_LIB"; do
+  [ -f "$f" ] || fail "missing $f"
+done
+
+# ---- ORFS, from synthesis to the final report (6_final.odb, 6_final.spef) -------------------
+# A fresh run folder every time: no result of an earlier run is read. yosys-abc needs a
+# writable TMPDIR. Two cores at most. The flow's GDS merge and LVS are not run.
+rm -rf "$RUN"
+mkdir -p "$RUN"
+export TMPDIR=/tmp
+ORFS_VARS=(DESIGN_CONFIG="$ORFS_CFG/config.mk" WORK_HOME="$RUN" FLOW_VARIANT="$VARIANT"
+           NUM_CORES=2 OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)")
+LOGS="$RUN/logs/$PLATFORM/$NICK/$VARIANT"
+REPORTS="$RUN/reports/$PLATFORM/$NICK/$VARIANT"
+RESULTS="$RUN/results/$PLATFORM/$NICK/$VARIANT"
+if ! make -C "$FLOW_HOME" "${ORFS_VARS[@]}" "$LOGS/6_report.log" >"$RUN/orfs.log" 2>&1; then
+  tail -n 30 "$RUN/orfs.log" >&2
+  fail "ORFS failed (log: $RUN/orfs.log)"
+fi
+for f in "$RESULTS/6_final.odb" "$RESULTS/6_final.spef" "$LOGS/5_2_route.log"; do
+  [ -s "$f" ] || fail "ORFS left no $f"
+done
+
+# ---- Detailed router's violations ----------------------------------------------------------
+# detailed_route writes its last DRC report to 5_route_drc.rpt, one "violation type:" entry
+# a violation (an empty file when clean), and logs "Number of violations = N" after each
+# iteration. Both must be there and agree.
+DRC_RPT="$REPORTS/5_route_drc.rpt"
+[ -f "$DRC_RPT" ] || fail "no detailed-route DRC report $DRC_RPT"
+route_violations=$(grep -c '^[[:space:]]*violation type:' "$DRC_RPT" || true)
+log_violations=$(sed -nE 's/.*Number of violations = ([0-9]+)\.?[[:space:]]*$/\1/p' \
+                   "$LOGS/5_2_route.log" | tail -n 1)
+[ -n "$log_violations" ] || fail "no 'Number of violations' line in $LOGS/5_2_route.log"
+[ "$route_violations" = "$log_violations" ] ||
+  fail "DRC report counts $route_violations violations, the router's log $log_violations"
+
+# ---- OpenSTA at slow and at fast, one Liberty loaded at a time -----------------------------
+# Each report must end with its END line and hold one worst-slack line of each kind.
+declare -A SETUP HOLD PERIOD
+for corner in slow fast; do
+  lib=$SLOW_LIB; [ "$corner" = fast ] && lib=$FAST_LIB
+  rpt="$RUN/sta_$corner.rpt"
+  if ! ENC_ODB="$RESULTS/6_final.odb" ENC_SPEF="$RESULTS/6_final.spef" \
+       ENC_SDC="$ORFS_CFG/constraint.sdc" ENC_LIB="$lib" ENC_CORNER="$corner" \
+       ENC_REPORT="$rpt" openroad -exit -no_init -no_splash -threads 1 \
+       "$ORFS_CFG/encoder_sta.tcl" >"$RUN/sta_$corner.log" 2>&1; then
+    tail -n 20 "$RUN/sta_$corner.log" >&2
+    fail "OpenSTA failed at $corner (log: $RUN/sta_$corner.log)"
+  fi
+  [ -f "$rpt" ] && grep -qx 'END encoder_sta' "$rpt" || fail "$rpt is missing or cut short"
+  grep -qE '^ *time 1ns$' "$rpt" || fail "$rpt does not report in ns"
+  if grep -qE '^Warning: There (is|are) [0-9]+ (unclocked register|unconstrained endpoint|combinational loop)' "$rpt"; then
+    fail "check_setup finds unclocked, unconstrained or looped logic at $corner (see $rpt)"
+  fi
+  s=$(sed -nE 's/^worst slack max (-?[0-9]+\.[0-9]+)$/\1/p' "$rpt")
+  h=$(sed -nE 's/^worst slack min (-?[0-9]+\.[0-9]+)$/\1/p' "$rpt")
+  p=$(awk '$1 == "clk" && $2 ~ /^[0-9.]+$/ && $3 ~ /^[0-9.]+$/ && NF == 4 {print $2; exit}' \
+        "$rpt")
+  [ "$(wc -w <<<"$s")" = 1 ] || fail "no single setup slack in $rpt"
+  [ "$(wc -w <<<"$h")" = 1 ] || fail "no single hold slack in $rpt"
+  [ -n "$p" ] || fail "no period of clock clk in $rpt"
+  if grep -qE '^(max slew|max capacitance|max fanout)' "$rpt"; then
+    echo "encoder_flow: note: max slew, capacitance or fanout violators at $corner (see $rpt)"
+  fi
+  SETUP[$corner]=$s; HOLD[$corner]=$h; PERIOD[$corner]=$p
+done
+[ "${PERIOD[slow]}" = "${PERIOD[fast]}" ] || fail "the two corners read different periods"
+
+worst() { awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'; }
+setup_slack=$(worst "${SETUP[slow]}" "${SETUP[fast]}")
+hold_slack=$(worst "${HOLD[slow]}" "${HOLD[fast]}")
+period=$(awk -v p="${PERIOD[slow]}" 'BEGIN { printf "%g", p }')
+
+# ---- Figures -------------------------------------------------------------------------------
+echo "encoder_flow: slow setup ${SETUP[slow]} hold ${HOLD[slow]}, fast setup ${SETUP[fast]} hold ${HOLD[fast]} (ns, routed, OpenRCX)"
+echo "clock_period_ns = $period"
+echo "setup_slack_ns = $setup_slack"
+echo "hold_slack_ns = $hold_slack"
+echo "route_violations = $route_violations"
+times >"$RUN/times.txt"                  # in this shell: line 2 is its children, the tools
+read -r cpu_user cpu_sys < <(tail -n 1 "$RUN/times.txt")
+echo "encoder_flow: CPU time of the tools: user $cpu_user, system $cpu_sys"

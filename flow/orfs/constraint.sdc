@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------------------
+# constraint.sdc: timing constraints of the umafold encoder, 200 MHz
+# ------------------------------------------------------------------------------------------
+# Read by the ORFS flow and again by the sign-off timing (encoder_sta.tcl). Times in ns.
+
+# ---- Clock ---------------------------------------------------------------------------------
+# CLK comes from the macro's clock buffer, which also clocks the comparators: 200 MHz.
+set clk_period 5.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_input_transition 0.05 [get_ports clk]
+
+# 5 % on-chip variation on every delay, early paths faster and late paths slower.
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ---- Inputs: fine[15:0] and coarse[2:0] ----------------------------------------------------
+# They come from the comparators' SR latches, which the comparators set on CLK rising: they
+# settle about 1 ns after CLK rising (the comparator bench's decision time, 0.87 ns at slow)
+# and move no earlier than 0.4 ns after it (0.47 ns at fast). The encoder captures them on
+# CLK falling (stage 1): setup is checked against the falling edge 2.5 ns after the launch,
+# hold against the falling edge before it.
+set data_in [get_ports {fine[*] coarse[*]}]
+set_input_delay -clock clk -max 1.0 $data_in
+set_input_delay -clock clk -min 0.4 $data_in
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $data_in
+# rst_n is asynchronous: its assertion needs no timing. Its release is taken to come from a
+# register on CLK rising outside the macro, 0.2-1.0 ns after the edge (an assumption;
+# recovery and removal are checked against it).
+set_input_delay -clock clk -max 1.0 [get_ports rst_n]
+set_input_delay -clock clk -min 0.2 [get_ports rst_n]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
+
+# ---- Output: dout[5:0] ---------------------------------------------------------------------
+# dout feeds a register outside the macro on the next CLK rising edge. Budget 1 ns for the
+# wire to it and its setup; its hold is taken as 0, and its pin and wire load as 10 fF.
+set_output_delay -clock clk -max 1.0 [get_ports {dout[*]}]
+set_output_delay -clock clk -min 0.0 [get_ports {dout[*]}]
+set_load 0.010 [get_ports {dout[*]}]

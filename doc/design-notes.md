@@ -5,7 +5,7 @@ its cause and fix, and the runs that the design review asks to be recorded here 
 gain-bandwidth sums, the headroom run, the sigma breakdown, the kickback run, the crossings). Every figure is from a schematic simulation (ngspice 45, the kit's PSP and
 r3_cmc models, junction areas from the kit, wire loads as the kit's cparasitic) unless it says
 otherwise, and names its deck and corner. Figures from extracted layouts are in the section Layout,
-and the behavioural model is not built yet.
+and those of the real-number model in the section Real-number model.
 
 ## Preprocessor (ladder, bias, preamps, folders, ring)
 
@@ -472,12 +472,30 @@ tests/encoder/cosim_check.sp. All run by tests/test_encoder.py.
 - The kit's Verilog cell models give Icarus "sorry: ifnone with an edge-sensitive path"
   warnings; the gate-level bench runs with zero delays and is a check of function only.
 
+### The encoder's flow and its bench around the model
+
+- encoder_flow (flow/encoder_flow.sh, `signoff sim signoff/umafold.toml encoder_flow --corner
+  tt`): the kit's stock ORFS flow at 5.0 ns, then OpenSTA on 6_final.odb with its OpenRCX
+  parasitics, one Liberty at a time (slow 1.08 V 125 C, fast 1.32 V -40 C), 5 % derate:
+  setup slack +0.680 ns (slow, register to the dout register), hold slack +0.229 ns (fast,
+  rst_n removal; register to register +0.261 ns), 0 route violations (the router went 73, 33,
+  7, 0), about 310 cells and 4600 um2 at 40 % utilisation, 3.5 CPU-minutes.
+- Routing took 416 CPU-seconds with the platform's own tracks; tracks on the cells' grid (0.48
+  um in x, 0.42 um in y on Metal1 to Metal5) and a layer adjustment of 0.3 bring the whole flow
+  to about 150.
+- The worst hold figure is rst_n removal at fast, and it rests on the SDC's assumed release of
+  rst_n 0.2 ns after CLK rising (an outside register); the SDC says so.
+- encoder_tb (benches/encoder_tb.sv, `signoff sim signoff/umafold.toml encoder_tb --corner tt`):
+  the static model at tt (the blocks' DC runs: every fine bit is the sign of its fold signal at
+  the sampled input) drives rtl/encoder.sv over a 529-sample ramp and a 512-sample sine, with a
+  single bubble on every third sample; 1050 checks against the model's own code two cycles
+  later, 0 failures, 348 bubbles, every code hit, 0 unknown output bits after the power-up and
+  mid-run resets. The planted plain wrap (tests/faults/encoder_plain_wrap.patch) gives 180
+  failures.
+
 ### Open
 
-- Timing: ORFS flow with slow/fast Liberty and 5 % derate (encoder_flow) not run; the stage-3
-  logic is about 10 levels of gates for a full 5 ns cycle.
-- Self-checking bench around the model (encoder_tb row) not built.
-- The transistor check runs at tt only; the power bench will take the encoder at its corners.
+- The transistor check runs at tt only; the power bench takes the encoder at tt.
 
 ## Measurement package
 What was built: measure/transfer.py (static transfer from a wrdata DC sweep), measure/codes.py
@@ -1145,6 +1163,101 @@ another order), so the shares are statistics of the group, not parts of one samp
 3. **The breakdown doubled the bench's time.** Five more sweeps cost about 38 s a sample against
    9 s for the sweep and 50-66 s for the offset search. Fix: the breakdown on the first ten samples.
 
+## Real-number model (model/)
+
+What was built: model/umafold_model.sv (the analog front as real numbers, Icarus), model/model_run.sv
+(its records: transitions, yield, spectrum, trace), the block decks model/blocks.sp, model/ac.sp,
+model/ripple.sp and the comparator search (model/comparator.py on benches/comp_offset.sp), the fits
+model/fit.py, the driver model/params.sh, and the bench benches/model.sh with its figures in
+measure/model.py. The model joins the blocks as the plan does: ladder taps, preamp transfer P(u),
+string matrix, folder-pair transfer G(u), ring matrix, comparator offsets and noise; the input
+network, the string's pole, the post-fold pole, a delay for each fine signal and for the coarse
+path, and the ladder's ripple (each quad's reference moves by kappa_q times the input's slope).
+Mismatch: every device of the preamps, folders, ladder and fine comparators draws its own Pelgrom
+offset from the kit's coefficients (sg13g2_moslv_mismatch.lib, resistors_mod_mismatch.lib) and the
+netlist's sizes, and the block's own equation takes it to its term (comments in the model).
+Fine comparator devices are referred to the input by their sensitivity from the offset search
+(pair 1.0, latch PMOS xp 0.35, latch NMOS xl3/xl4 0.45, the rest under the search's 0.5 mV step).
+The string's and the ring's resistors and the folder cascodes draw no mismatch (the transistor
+sigma breakdown puts them with the ladder and bias in a 0.20 mV group).
+
+### Figures (model bench, `signoff sim signoff/umafold.toml model --corner C`)
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| tl_agree_rms_lsb (model against the static bench at the same corner) | 0.0050 | 0.0084 | 0.0171 |
+| sndr_db (10th percentile of 40 draws) | 32.61 | 32.03 | 31.78 |
+| median, lowest of the 40 | 33.30, 31.21 | 32.95, 30.90 | 33.12, 30.49 |
+| nmc_yield_pct (10,000 draws) | - | 100 | - |
+| CPU time of the bench | about 3 min | about 5.5 min | about 3 min |
+
+The SNDR row is missed at every corner: three attempts and the analysis are in
+doc/attempts/sndr.md. The yield of 10,000 draws with no missing code is 100 % at slow: a missing
+code needs two neighbouring levels to cross, about 1 LSB, against a level sigma of about 0.16 LSB.
+
+### Comparison with the transistors on the feedthrough sine (`make model-compare`, tt)
+
+The feedthrough bench's transient (the preprocessor's transistors, -0.5 dBFS sine at 127/1024 x
+200 MHz, one period after half a period) against the nominal model on the same sine (model_run.sv
+trace mode on a 25 ps grid with the tt parameters of the model bench), both read by
+measure.feedthrough against the transistors' static thresholds, transition by transition:
+
+| figure | transistors | model |
+|---|---|---|
+| crossings matched to a static threshold (pairs, unmatched, missed) | 57, 0, 4 | 57, 0, 4 |
+| common delay from the pins, ft_delay_ps | 2164 | 2125 |
+| reversing part after the delay, ft_thresh_rms_mv / peak | 2.53 / 4.13 | 2.48 / 3.46 |
+| common part, ft_common_rms_mv / peak | 0.61 / 1.14 | 0.34 / 1.02 |
+| input network: gain, delay (ps) | 0.977, 1281 | 0.980, 1283 |
+
+Threshold by threshold, the reversing parts differ by 0.78 mV rms (1.48 mV at most) and the common
+parts by 0.57 mV rms over the 57 thresholds, against 2.5 mV rms of reversing error. Before the
+ladder's ripple was in the model, its reversing part read 1.02 mV rms (failure 7 below).
+
+### Failures met, with cause and fix
+
+1. **Icarus crashed reading the parameter file.** `$fscanf` into a string variable ends vvp with a
+   segmentation fault. Fix: read the name into a bit vector and convert it.
+2. **Parameters read as zero.** An automatic task's output argument bound to an array element with
+   a variable index was never written back in Icarus (taps read 0). Fix: a function that returns
+   the value, assigned by the caller.
+3. **A false delay spread.** The fine signals' group delays, first read at four operating points
+   1.5 LSB off their crossings, spread by 167 ps (the bw bench reads 31 ps at slow). Fix: each fine
+   signal at its own crossing, sixteen operating points in ascending order of k, so that each
+   starts one LSB from the last (90 s to 31 s at tt).
+4. **Delays in the wrong unit.** The per-signal and coarse delays (seconds) were divided by the
+   sub-step in picoseconds, so both read as no delay. Found when the trace was compared with the
+   transistors. Fix: the sub-step in seconds; the coarse path then lags the string by 1.47 ns at tt.
+5. **One lumped pole overstated the folds' distortion.** The fine signals' whole bandwidth put after
+   the folders filters the folded waveform, whose frequency reaches 150 MHz on this sine. Fix: the
+   string's pole (its tap at k = 32, 167 MHz at tt) ahead of the folders and the rest after them.
+6. **The preamp's tanh fit failed at fast.** Fitted within +-0.2 V, the preamp's width came out
+   0.34 V at fast and the tanh rose 17 % above the transistors at 0.64 V, which the terminating and
+   far quads see: the model's ends sat 0.25 LSB inside the transistors' (tl_agree 0.125 LSB).
+   Fix: the preamp's and the folder pair's measured transfers over the inputs they see (+-0.64 V,
+   +-0.5 V) as tables; the tanh fit within +-0.2 V is kept for the mismatch and noise terms only
+   (tl_agree 0.005-0.017 LSB).
+7. **The ladder's ripple was missing.** The comparison above first read 1.02 mV rms of reversing
+   error in the model against 2.53 mV in the transistors; the transistors' references moved by
+   2.86 mV rms (4.61 mV peak) at their threshold passages, against 0.51 mV in the first cut's run
+   (section "Input feedthrough into the ladder"). Fix: the ripple block run (model/ripple.sp) and
+   the references' move in the model; the SNDR fell by 1.1 dB at tt.
+8. **The two nominal slots of the comparator search disagreed.** With a comparator made
+   asymmetric, the slots behind different phases' delay resistors (9 and 3 kOhm) read -3.5 and
+   -6.5 mV. Fix: every slot of the model's search behind the same resistance (the ring tap and
+   3 kOhm).
+
+### Examined: one comparator input device at half its width
+
+Run by hand on a copy (`signoff sim` of the model bench at slow, with an earlier model that had no
+ripple): xm1 at 4.5u against xm2 at 9u gives the fine comparators a systematic offset of -6.5 mV
+(nominal +0.5 mV) and the pair a 2.07 mV sigma; the model's yield at slow stays 100 %. A slip of
+this size is not one that the yield row catches, so the planted circuit fault of the model
+(tests/faults/preamp_ref_taps.patch) is a wiring slip in the preamp array's netlist, which the
+agreement row catches. A first choice, folder F1's middle taps crossed in the preprocessor's
+netlist, left the transistors' transfer with levels missing, so the model bench stopped with an
+error rather than a figure; signoff counts a crash as no catch, and it was replaced.
+
 ## Crossings
 
 Run: `make crossings` (benches/crossings.sh, outside CI), each block's shortest bench once at every
@@ -1285,6 +1398,17 @@ tests/faults/folder_tail_fingers.patch writes the folder's third tail mirror (xt
 cells/folder.spice with three unit fingers (w=12u ng=3) where the layout draws four. It is a
 [[fault]] of the folder's configuration (no build, fails lvs), and the run reports it caught: LVS
 names xt2 as W=12 L=4 in the schematic and W=16 L=4 in the layout.
+
+tests/faults/preamp_ref_taps.patch gives quad 3 (k = 20) in cells/preamp_array.spice the
+reference taps of its neighbour above (T9 and T11 for T7 and T13). It is a [[fault]] of the
+umafold configuration that moves a figure of the model (fails spec:model_agreement): the blocks'
+own runs do not read the preamp array's level, so the model keeps the plan's references and its
+levels part from the transistors' (`signoff sim` of the model bench at tt on a patched copy:
+tl_agree_rms_lsb 1.89 against the 0.15 limit).
+
+tests/faults/encoder_plain_wrap.patch closes the bubble correction's ring plainly, without the
+twist (R1). It is a [[fault]] of the umafold configuration (fails spec:encoder_bench): the bench
+around the model reports 180 failures (the faults check of `signoff run signoff/umafold.toml --only faults`, on its patched copy).
 
 ### Failures met, cause and fix
 
