@@ -11,6 +11,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/encoder/encoder.spice build/encoder/encoder_cosim.vvp
+# runs at once within a sign-off run: with eight at once on this 8-vCPU machine each ramp took 27
+# CPU-minutes, against 22 in an earlier run that had fewer benches beside it
+SIGNOFF_JOBS ?= 4
 
 .PHONY: all build deps test ramp signoff crossings extracted datasheet model-compare ci clean
 all: build
@@ -32,7 +35,7 @@ ramp: build
 	signoff sim signoff/umafold.toml ramp --corner tt
 
 signoff: build
-	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	@status=0; for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || status=1; done; \
 	echo "---- signoff/pending (open items, each with its reason) ----"; cat signoff/pending; exit $$status
 
 crossings: build

@@ -152,7 +152,7 @@ in signoff/pending.
      - a post-fold bandwidth near 250 MHz held as a target, reached through capacitance; the
        model row decides it
      - the model's sndr row at every corner, from the block runs' own bandwidth and delays:
-       missed, 31.78 dB at fast, 32.03 at slow, 32.61 at tt; three attempts in
+       missed, 31.77 dB at fast, 32.03 at slow, 32.61 at tt; three attempts in
        doc/attempts/sndr.md
    * - V8
      - slow, 100 C: the ring alone spreads the fine delays by 187 ps against 60 ps, and the

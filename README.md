@@ -22,6 +22,14 @@ comparators read the ring, and three NMOS-input coarse comparators read the stri
 that match the fine path. Both are latched comparators with cross-coupled neutralising devices and a
 self-timed reset that returns the input pair to cutoff once the decision is held.
 
+A real-number SystemVerilog model (model/umafold_model.sv, Icarus) joins the blocks by the same
+plan: the ladder's taps, the preamp's and a folder pair's measured transfers, the string's and the
+ring's transfer matrices, the input network, the string's and the folds' poles, a delay for each
+fine signal and for the coarse path, the ladder's ripple, comparator offsets and a .noise estimate
+of noise. Every parameter comes from block runs at the model's corner (model/params.sh), and its
+mismatch draws are each device's Pelgrom offset from the kit's coefficients and the netlist's sizes.
+It carries the records too long for transistors: the yield of 10,000 draws and the SNDR of 40.
+
 ```
  VINP,VINN --+--> PREAMP ARRAY: 12 quads (k = -8 .. 72), rppd loads
              |      STRING: x2 interpolation and averaging, terminated ends, delayed taps
@@ -52,17 +60,20 @@ The ports of umafold_adc (cells/adc.spice) are these.
 cells/ holds one block a file (ladder, bias, preamp, string, folder, ring, comparator_fine,
 comparator_coarse, clkbuf) and the levels that the benches include (preamp_array, preproc, analog,
 adc). rtl/ holds the encoder, layout/ the drawing script, benches/ the ngspice decks and the command
-benches, measure/ the Python measurements, flow/ the encoder's synthesis, signoff/ the sign-off
-configurations, the locked limits' copy and the pending list, tests/ the tests and planted faults,
-and doc/ the design notes, the review table (doc/design_review.rst), the recorded attempts at missed
-rows and the cell pictures.
+benches (sigma, model, encoder_tb), model/ the real-number model with its block decks and fits,
+measure/ the Python measurements, flow/ the encoder's synthesis and its ORFS flow and timing
+(encoder_flow.sh, orfs/), signoff/ the sign-off configurations, the locked limits' copy and the
+pending list, tests/ the tests and planted faults, and doc/ the datasheet (doc/datasheet.md) with
+the script of its plots (doc/plots.py), the design notes, the review table
+(doc/design_review.rst), the recorded attempts at missed rows and the cell pictures.
 
 ## 3. Results
 
 Every figure below comes from the CI's `signoff run` of the configuration named, on a clean clone
 (schematic leaves with the ladder and bias extracted in signoff/umafold.toml, every leaf extracted
-in signoff/core.toml and in the analog configurations), or from the make target named. No figure
-comes from a model yet: the real-number model is the next part to be built.
+in signoff/core.toml and in the analog configurations), or from the make target named. The model's
+figures come from its bench in signoff/umafold.toml, whose block runs read that configuration's
+netlist at the same corner.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
@@ -74,9 +85,11 @@ comes from a model yet: the real-number model is the next part to be built.
 | bw_folded at slow, 1.08 V, 100 C | 400 MHz | 98.5 MHz (delay spread 31 ps) | schematic | umafold, bw |
 | the same on the extracted core | 400 MHz | 81 MHz (delay spread 77.5 ps) | extracted | make extracted (outside CI) |
 | power at tt, encoder included | 5 mW (stretch 3.5) | 4.51 mW | schematic, encoder as kit cells | umafold, power |
-| nmc_yield, sndr, model_agreement | 90 %, 33 dB, 0.15 LSB | not measured: the model is not built | - | - |
-| encoder_bench, encoder_reset | 0, 0 | not measured: the bench around the model is not built (the exhaustive encoder test passes) | - | - |
-| encoder_period, slacks, route | 5 ns, 0, 0 | not measured: the encoder's flow is not built | - | - |
+| nmc_yield at slow, 10,000 draws | 90 % | 100 % | model | umafold, model at slow |
+| sndr, 10th percentile of 40 draws | 33 dB (stretch 35) | 32.61 / 32.03 / 31.77 dB at tt / slow / fast, missed | model | umafold, model |
+| model_agreement at tt | 0.15 LSB | 0.0050 LSB (0.0084 at slow, 0.0171 at fast) | model against schematic | umafold, model |
+| encoder_bench, encoder_reset | 0, 0 | 0 failed of 1050 checks (348 bubbles, 64 codes), 0 unknown bits | model (static, tt) with the RTL | umafold, encoder_tb |
+| encoder_period, slacks, route | 5 ns, 0, 0 | 5 ns; setup +0.680 ns (slow), hold +0.229 ns (fast, rst_n removal); 0 violations | routed layout, OpenRCX, kit Liberty slow and fast, 5 % derate | umafold, encoder_flow |
 
 The project's own rows, from the design review, are these.
 
@@ -97,12 +110,15 @@ comparators take 0.64 mW at tt with every Q toggling (plan 0.5); the sigma break
 and the gain-bandwidth sums are in the design notes. The encoder has 161 cells and 3386 um2 (Yosys, typical Liberty) and passes 4352
 vectors against an independent reference. The drawn leaves measure 259 (ladder), 5562 (string), 2113
 (ring), 1592 (bias), 1213 (preamp) and 6980 um2 (folder), signoff's CELL.area_um2; with 12 preamps
-and 4 folders they add to about 0.053 mm2 before the wiring between them, which is not drawn. The crossings (slow and cold, fast and hot at low supply, passives
+and 4 folders they add to about 0.052 mm2 before the wiring between them, which is not drawn. The crossings (slow and cold, fast and hot at low supply, passives
 against transistors) are recorded in the design notes: every block keeps working there, and the
 misses are the headroom and INL rows already open.
 
-The rows still missed are in signoff/pending, with their best figures: bw_folded, whose three
-recorded attempts are in doc/attempts/bw_folded.md, headroom and inl_systematic. The ramp's CI
+The rows still missed are in signoff/pending, with their best figures: bw_folded and sndr, whose
+three recorded attempts each are in doc/attempts/bw_folded.md and doc/attempts/sndr.md, headroom
+and inl_systematic. On the feedthrough bench's sine the model's dynamic thresholds agree with the
+transistors', threshold by threshold, within 0.78 mV rms, against 2.5 mV rms of the transistors'
+own reversing error (`make model-compare` at tt, design notes "Real-number model"). The ramp's CI
 time and the extracted leaves in signoff/umafold.toml have their recorded attempts in
 doc/attempts/ramp_time.md and doc/attempts/extracted_models.md.
 
@@ -119,7 +135,9 @@ Magic, Netgen, the IHP kit under PDK_ROOT with PYTHON_EXE for its PCells, and si
 `make signoff` runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 `make gds` draws the leaf cells into build/gds, `make layout-png` remakes the cell pictures in
 doc/img, and `make crossings` runs each block's shortest bench at the specification's crossings
-(outside CI; its results are in the design notes). .ci/run installs what it uses, then runs
+(outside CI; its results are in the design notes). `make datasheet` remakes the cell pictures and
+the datasheet's plots (doc/img/ds_*.png) from the last `signoff run` in build/, and `make
+model-compare` runs the model against the transistors on the feedthrough sine (outside CI). .ci/run installs what it uses, then runs
 `make test` and `make signoff`, and prints its wall time, core count and CPU-minutes.
 
 ## 5. Sign-off
@@ -134,7 +152,7 @@ The configurations are these.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/umafold.toml | models | every locked row and the project's own rows: the preprocessor with its ladder and bias extracted and the other leaves as schematics, the comparators, the whole circuit |
+| signoff/umafold.toml | models | every locked row and the project's own rows: the preprocessor with its ladder and bias extracted and the other leaves as schematics, the comparators, the whole circuit, the real-number model, the encoder's bench and flow; planted faults: a quad on its neighbour's reference taps (caught by the model's agreement) and the plain wrap (caught by the encoder's bench) |
 | signoff/core.toml | models | dnl and missing codes of the preprocessor with all six leaves extracted, at typical |
 | signoff/{ladder,string,ring,bias,preamp,folder}.toml | analog | each drawn leaf: DRC, LVS, extraction and one row on the cell alone |
 

@@ -8,8 +8,9 @@
 umafold converts one column group of an analog in-memory-compute tile. The input is a differential
 bitline signal of 512 mVpp full scale (LSB 8 mV) at a 0.8 V common mode. The design keeps every
 code without trimming at the low end of a 1.2 V supply, and shows it by Monte Carlo. The
-transition-level sigma of 40 mismatch samples at slow is measured on the transistors, and the
-yield of codes over 10,000 draws will come from the behavioural model once it has run.
+transition-level sigma of 40 mismatch samples at slow is measured on the transistors (1.24 mV
+against 1.8), and the real-number model, whose parameters come from block runs at the same corner,
+keeps every code in all of 10,000 draws at slow.
 
 Ten quad preamps near weak inversion compare the input with the ladder taps at a pitch of 8 LSB.
 Two more quads, driven by the input against the reference pins, terminate the ends. A resistor
@@ -91,7 +92,8 @@ the figures of the last clean CI run (`signoff run` of each configuration). The 
 is the umafold configuration's netlist, in which every leaf is a schematic with estimated wire
 loads except the ladder and the bias, which are simulated from their extracted layouts. The source
 "extracted" means every drawn leaf that the run uses is simulated from its extracted layout. A run
-is named by its configuration and bench. No figure comes from the behavioural model yet.
+is named by its configuration and bench. The source "model" is the real-number model, whose
+parameters come from block runs on the umafold configuration's netlist at the same corner.
 
 | row | unit | limit | figure | status | source | run |
 |---|---|---|---|---|---|---|
@@ -100,21 +102,21 @@ is named by its configuration and bench. No figure comes from the behavioural mo
 | ramp_codes | codes | at least 64 | 64 at tt, slow and fast | met | schematic, encoder RTL co-simulated | umafold, ramp at tt, slow and fast |
 | ramp_monotonic | steps | 0 | 0 at tt, slow and fast (histogram DNL 0.26, 0.26, 0.27 LSB) | met | schematic, encoder RTL co-simulated | umafold, ramp at tt, slow and fast |
 | tl_sigma | mV | at most 1.8, mean of 40 | 1.240 (samples 0.76-1.99) | met | schematic | umafold, sigma at slow, 40 samples |
-| nmc_yield | % | at least 90 | (awaiting model run) | not measured | model | umafold, model at slow |
-| sndr | dB | at least 33 | (awaiting model run) | not measured | model | umafold, model at tt, slow and fast |
+| nmc_yield | % | at least 90 | 100 (10,000 draws) | met | model | umafold, model at slow |
+| sndr | dB | at least 33 | 31.77 (fast), 32.03 (slow), 32.61 (tt); 10th percentile of 40 draws | missed | model | umafold, model at tt, slow and fast |
 | bw_folded | MHz | at least 400 | 98.5 (delay spread 31 ps) | missed | schematic | umafold, bw at slow, 100 C |
 | bw_folded, extracted core | MHz | at least 400 | 81.1 (delay spread 77.5 ps) | missed | extracted | make extracted, outside CI |
 | power | mW | at most 5 | 4.51 | met | schematic, encoder as kit cells | umafold, power at tt |
-| sndr_stretch | dB | at least 35 (stretch) | (awaiting model run) | not measured | model | umafold, model at tt, slow and fast |
+| sndr_stretch | dB | at least 35 (stretch) | 31.77 (fast) | missed, gates nothing | model | umafold, model at tt, slow and fast |
 | power_stretch | mW | at most 3.5 (stretch) | 4.51 | missed, gates nothing | schematic, encoder as kit cells | umafold, power at tt |
 | function_tt | codes | 0 | 0 | met | schematic, encoder RTL co-simulated | umafold, ramp at tt |
-| model_agreement | LSB rms | at most 0.15 | (awaiting model run) | not measured | model against schematic | umafold, model at tt |
-| encoder_bench | checks | 0 | (awaiting encoder flow) | not measured | model and encoder RTL (Icarus) | umafold, encoder_tb |
-| encoder_reset | bits | 0 | (awaiting encoder flow) | not measured | encoder RTL (Icarus) | umafold, encoder_tb |
-| encoder_period | ns | at most 5 | (awaiting encoder flow) | not measured | routed encoder | umafold, encoder_flow |
-| encoder_setup_slack | ns | at least 0 | (awaiting encoder flow) | not measured | routed encoder | umafold, encoder_flow |
-| encoder_hold_slack | ns | at least 0 | (awaiting encoder flow) | not measured | routed encoder | umafold, encoder_flow |
-| encoder_route | violations | 0 | (awaiting encoder flow) | not measured | routed encoder | umafold, encoder_flow |
+| model_agreement | LSB rms | at most 0.15 | 0.0050 (0.0084 at slow, 0.0171 at fast) | met | model against schematic | umafold, model at tt |
+| encoder_bench | checks | 0 | 0 of 1050 (348 bubbles, every code) | met | model (static, tt) and encoder RTL (Icarus) | umafold, encoder_tb |
+| encoder_reset | bits | 0 | 0 | met | encoder RTL (Icarus) | umafold, encoder_tb |
+| encoder_period | ns | at most 5 | 5 | met | routed encoder | umafold, encoder_flow |
+| encoder_setup_slack | ns | at least 0 | +0.680 (slow) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
+| encoder_hold_slack | ns | at least 0 | +0.229 (fast, rst_n removal) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
+| encoder_route | violations | 0 | 0 | met | routed encoder | umafold, encoder_flow |
 | comp_decision | ns | at most 1 | 0.867 (slow), 0.556 (tt), 0.473 (fast) | met | schematic | umafold, comparator at tt, slow and fast |
 | comp_function | decisions | 0 | 0 | met | schematic | umafold, comparator at tt, slow and fast |
 | comp_input_cap | fF | at most 18 | 13.6 (fast), 13.5 (slow, tt) | met | schematic | umafold, comparator at tt, slow and fast |
@@ -137,9 +139,14 @@ them at the 12 points with the ladder and bias extracted, and with all six drawn
 at tt alone, because one static run of the fully extracted core takes 6-7 CPU-minutes. A single
 run of that core at tt, slow and fast gave 0.102, 0.114 and 0.104 LSB with no missing code.
 
-One locked row and two of the project's own rows are missed. Each stays on the pending list with
+Two locked rows and two of the project's own rows are missed. Each stays on the pending list with
 its best figure.
 
+- sndr reads 31.77 dB at fast, 32.03 dB at slow and 32.61 dB at tt against 33 dB, the 10th
+  percentile of 40 mismatch draws of the model with noise. At fast the post-fold bandwidth and
+  the ladder's ripple take the nominal converter from 37.4 to 34.1 dB, and the levels' mismatch
+  takes 2.3 dB more at the 10th percentile. Three attempts are recorded; the best reached 32.43 dB
+  at fast.
 - bw_folded reads 98.5 MHz on the schematic and 81.1 MHz on the extracted core, against 400 MHz.
   The 16 comparator inputs and their wires make the ring one node of about 100 fF per folder
   against about 0.4 mS of folder gm, and 400 MHz at a gain of 5 would need about five times the
@@ -150,7 +157,7 @@ its best figure.
 - inl_systematic reads 0.640 mV at fast, 1.08 V, 100 C against 0.6 mV, and 0.371-0.534 mV at the
   other 11 points.
 
-The stretch power row (3.5 mW) is missed at 4.51 mW and gates nothing.
+The stretch rows are missed and gate nothing: power 4.51 mW against 3.5, SNDR 31.77 dB against 35.
 
 ## 5. Power
 
@@ -194,7 +201,8 @@ cell's extracted layout, and the count of each in the macro.
 
 The wiring between the leaves is not drawn, and neither are the 19 comparators and the clock
 buffer. The encoder has 161 cells and 3386 um2 of Liberty cell area (Yosys, typical Liberty, before
-placement). Its routed area will come with its flow.
+placement); routed by the kit's stock OpenROAD flow it takes about 310 cells (with the buffers and
+hold repair) and about 4600 um2 of core at 40 % utilisation (umafold, encoder_flow).
 
 ## 7. Timing and latency
 
@@ -217,14 +225,15 @@ coarse taps by 2.24 ns, and the fine signals lie within 31 ps of each other (sch
 bw at slow, 100 C). The exhaustive encoder test (4352 vectors against an independent reference,
 RTL and gate netlist in Icarus) checks the 2-cycle latency and the reset.
 
-The encoder's timing will come from its routed layout, timed at the kit's slow and fast Liberty
-corners with a 5 % derate, as the table gives.
+The encoder's timing comes from its routed layout (the kit's stock OpenROAD flow at 5.0 ns, about
+310 cells and 4600 um2), timed with its OpenRCX parasitics at the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty, one at a time, with a 5 % derate (umafold, encoder_flow).
 
 | figure | limit | value |
 |---|---|---|
-| clock period | at most 5 ns | (awaiting encoder flow) |
-| setup slack, worst of slow and fast | at least 0 ns | (awaiting encoder flow) |
-| hold slack, worst of slow and fast | at least 0 ns | (awaiting encoder flow) |
+| clock period | at most 5 ns | 5 ns |
+| setup slack, worst of slow and fast | at least 0 ns | +0.680 ns (slow, register to the DOUT register) |
+| hold slack, worst of slow and fast | at least 0 ns | +0.229 ns (fast, rst_n removal; +0.261 ns register to register) |
 
 ## 8. Figures
 
@@ -241,8 +250,10 @@ at tt (schematic, umafold, static at tt).
 Each mismatch sample's tl_sigma at slow, with the fine comparator offsets, as a histogram over the
 40 samples, with their mean and the limit (schematic, umafold, sigma at slow).
 
-The third plot, img/ds_spectrum.png, is the model's output spectrum at the worst corner with its
-SNDR in the title. It is made once the model bench has run (awaiting model run).
+![Model spectrum at the worst corner](img/ds_spectrum.png)
+
+The model's output spectrum at the corner with the lowest SNDR, the draw at the 10th percentile of
+the 40, with its SNDR in the title (model, umafold, model).
 
 The drawn leaf cells are shown below, each as written by `make layout-png` from its layout.
 

@@ -1139,7 +1139,7 @@ The breakdown reruns the static sweep of each sample on the schematic leaves wit
 one group of devices alone (benches/mismatch_groups.py sets mm_ok=0 on the rest), and reads each
 group's share as the rms of its transitions less the nominal transitions, a best-fit line removed.
 Means over the 40 samples of that run (this run gave every sample a breakdown; CI now gives the
-first ten, to save five sweeps a sample):
+first four, to save five sweeps a sample):
 
 | group | share, mV rms | plan |
 |---|---|---|
@@ -1161,7 +1161,10 @@ another order), so the shares are statistics of the group, not parts of one samp
    first 8-sample run failed (comparator 12), since 16 mV is 3.4 sigma of a 4.7 mV offset and 40
    samples hold 640 comparators. Fix: +-31.5 mV in six decisions of 16 mV down to 0.5 mV.
 3. **The breakdown doubled the bench's time.** Five more sweeps cost about 38 s a sample against
-   9 s for the sweep and 50-66 s for the offset search. Fix: the breakdown on the first ten samples.
+   9 s for the sweep and 50-66 s for the offset search. Fix: the breakdown on the first ten samples,
+   then on the first four once the model's bench, the encoder's bench and flow and their faults
+   needed about 20 CPU-minutes of the CI's 150 (the breakdown's means over four samples are
+   noisier than over ten).
 
 ## Real-number model (model/)
 
@@ -1186,8 +1189,8 @@ sigma breakdown puts them with the ladder and bias in a 0.20 mV group).
 | figure | tt | slow | fast |
 |---|---|---|---|
 | tl_agree_rms_lsb (model against the static bench at the same corner) | 0.0050 | 0.0084 | 0.0171 |
-| sndr_db (10th percentile of 40 draws) | 32.61 | 32.03 | 31.78 |
-| median, lowest of the 40 | 33.30, 31.21 | 32.95, 30.90 | 33.12, 30.49 |
+| sndr_db (10th percentile of 40 draws) | 32.61 | 32.03 | 31.77 |
+| median, lowest of the 40 | 33.30, 31.21 | 32.94, 30.90 | 33.11, 30.49 |
 | nmc_yield_pct (10,000 draws) | - | 100 | - |
 | CPU time of the bench | about 3 min | about 5.5 min | about 3 min |
 

@@ -8,25 +8,27 @@ percentile of 40 fixed-seed mismatch draws with comparator noise, 1024-point coh
 taken from its block runs at that corner; the attempts ran on scratch copies of the project with the
 changes named, their ladder a schematic (the design's figures read it from its extracted layout).
 
-The design as kept reads 32.61 dB at tt, 32.03 dB at slow and 31.78 dB at fast (median of the 40
-draws 33.3, 33.0 and 33.1 dB; no mismatch, no noise: 34.5-35.7 dB). An ideal 6-bit quantiser gives
-37.4 dB on this sine.
+The design as kept reads 32.61 dB at tt, 32.03 dB at slow and 31.77 dB at fast (median of the 40
+draws 33.3, 32.9 and 33.1 dB; with no mismatch and no noise 33.78, 33.22 and 34.09 dB). An ideal
+6-bit quantiser gives 37.4 dB on this sine.
 
 ## What takes the SNDR down (fast, the worst corner; model runs by hand on its parameters)
 
 | model run | 10th percentile | median |
 |---|---|---|
 | no mismatch, no noise, no ladder ripple | 35.7 dB (one draw) | - |
+| no mismatch, no noise | 34.09 dB (one draw) | - |
 | mismatch, static (every decision from the static transfer) | 34.4-36.4 dB (8 draws) | - |
 | mismatch, dynamics, no ladder ripple (kappa = 0) | 32.59 | 34.38 |
 | the same, ladder ripple halved | 32.12 | 33.77 |
 | the same, ladder ripple a quarter | 32.43 | 34.10 |
-| the design (full ripple) | 31.78 | 33.12 |
+| the design (full ripple) | 31.77 | 33.11 |
 
 Noise moves no figure by more than 0.01 dB (0.16-0.20 mV input-referred, a .noise estimate).
-The spread of the 40 draws (minimum to median about 2.6 dB) is the transition levels' mismatch; the folds' bandwidth
-(a post-fold pole near 150 MHz, and the ladder's ripple, which moves each quad's reference by
-up to 176 ps times the input's slope) takes 1.5-2 dB more. Even with no ripple at all the 10th
+At fast the folds' dynamics (a post-fold pole near 150 MHz, and the ladder's ripple, which moves
+each quad's reference by up to 176 ps times the input's slope) take the nominal converter from
+37.4 dB (its static transfer) to 34.1 dB; the transition levels' mismatch takes 1.0 dB more at the
+median of the draws and 2.3 dB at their 10th percentile. Even with no ripple at all the 10th
 percentile stays under 33 dB at fast.
 
 ## 1. The ladder at a quarter of its resistance
@@ -51,9 +53,9 @@ stays missed by 0.6 dB.
 ## Verdict
 
 The row stays missed at every corner; the best figure at the worst corner is 32.43 dB (attempt 3),
-the design as kept reads 31.78 dB at fast. The model shows it as the sum of two effects that the
-plan's review already named (design review V7): the transition levels' mismatch (tl_sigma 1.24 mV
-at slow on the transistors, met) spreads the draws over about 3 dB, and the post-fold bandwidth
-(bw_folded 98.5 MHz against 400, three attempts in doc/attempts/bw_folded.md) with the ladder's
-ripple takes 1.5-2 dB from every draw. The review's estimate for 33 dB was a post-fold bandwidth
+the design as kept reads 31.77 dB at fast. The model shows it as the sum of two effects that the
+plan's review already named (design review V7): the post-fold bandwidth (bw_folded 98.5 MHz
+against 400, three attempts in doc/attempts/bw_folded.md) with the ladder's ripple takes about
+3.3 dB from every draw, and the transition levels' mismatch (tl_sigma 1.24 mV at slow on the
+transistors, met) 2.3 dB more at the 10th percentile. The review's estimate for 33 dB was a post-fold bandwidth
 near 250 MHz, which the 5 mW row does not leave; a smaller tl_sigma was not tried here.
