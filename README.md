@@ -158,8 +158,11 @@ The configurations are these.
 
 ## 6. CI time
 
-One .ci/run on a clean clone with an empty HOME took 1926 s on 8 cores and 131.9 CPU-minutes, and
-exited 0: every configuration SIGNOFF PASS but umafold, SIGNOFF OPEN with every failure on the
-pending list. On a 2-core machine that is about 70 minutes. The three ramps take 21-22
-CPU-minutes each (1267-1335 s), against the 8 aimed at, and the 40 sigma samples about one each;
-the extracted core's bandwidth (20 CPU-minutes) runs outside CI as `make extracted`.
+One .ci/run on a clean clone of 0dd617a with an empty HOME took 3204 s on 8 cores and 157.3
+CPU-minutes, and exited 0: every configuration SIGNOFF PASS but umafold, SIGNOFF OPEN with every
+failure on the pending list. That is over the project's budget of 150 CPU-minutes (signoff/pending,
+ci_time; three attempts in doc/attempts/ci_time.md). `make signoff` runs four benches at once
+(SIGNOFF_JOBS); with eight the same work took 167.4 CPU-minutes (2448 s). On a 2-core machine the
+run would take about 80 minutes. The three ramps take 70 CPU-minutes, the 40 sigma samples 37, the
+model bench 12 for its three corners, power 11; the extracted core's bandwidth (20 CPU-minutes)
+runs outside CI as `make extracted`.

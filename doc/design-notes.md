@@ -1182,7 +1182,11 @@ netlist's sizes, and the block's own equation takes it to its term (comments in 
 Fine comparator devices are referred to the input by their sensitivity from the offset search
 (pair 1.0, latch PMOS xp 0.35, latch NMOS xl3/xl4 0.45, the rest under the search's 0.5 mV step).
 The string's and the ring's resistors and the folder cascodes draw no mismatch (the transistor
-sigma breakdown puts them with the ladder and bias in a 0.20 mV group).
+sigma breakdown puts them with the ladder and bias in a 0.20 mV group). The current-factor term of
+a quad's input devices takes Id/gm as half the preamp's fitted tanh width (0.10-0.17 V over the
+corners), where the devices' own Id/gm is near 0.056 V (gm/Id 18, cells/preamp.spice): with the
+kit's 0.41 % of beta sigma (mostly its 2 nm of L) a quad's offset is drawn at about 1.9 mV against
+about 1.65 mV, so the model's preamp mismatch errs high.
 
 ### Figures (model bench, `signoff sim signoff/umafold.toml model --corner C`)
 

@@ -1,0 +1,40 @@
+# ci_time: recorded attempts
+
+The project keeps one .ci/run on a clean clone under 150 CPU-minutes (it prints its own wall
+time, core count and CPU-minutes from bash `times`). Before the model, the encoder's bench and flow
+and their two faults, one run took 131.9 CPU-minutes (1926 s on 8 cores). Their own cost, run by
+hand two or three at once: the model bench about 3.3 CPU-minutes at tt and fast and 5.5 at slow
+(the yield's 10,000 draws), its fault one more model run at tt, the encoder's flow 3.5 and its
+bench 0.5. Per-bench figures
+below are the spans of each run folder's files, summed over the bench's runs.
+
+## 1. Less work in the new benches, and a shorter sigma breakdown
+
+Change: the encoder's bench reads the model's static parameters from the blocks' DC runs alone
+(no bandwidth runs, no comparator search); the sigma bench's breakdown on its first four samples
+instead of ten. CI run of b51f5d0 (signoff's default of 8 runs at once): 167.4 CPU-minutes, 2448 s.
+The ramps took 1633 s each (1267-1335 s in the run before), power 803 s (585 s), the model bench
+924 s for three corners: eight runs at once on this 8-vCPU machine make each run slower.
+
+## 2. Four runs at once
+
+Change: `signoff run -j 4` (Makefile SIGNOFF_JOBS). CI run of 0dd617a: 157.3 CPU-minutes, 3204 s
+on 8 cores; the ramps 1372-1420 s each (4211 s in all), sigma 2205 s for 40 samples, the model
+742 s, power 664 s, the extracted core's static run 371 s, the two faults 220 s, the encoder's flow
+166 s. Kept: 10 CPU-minutes less, 13 minutes more of wall time.
+
+## 3. KLU in the comparator offset search
+
+Change: `.option klu` added to a copy of one sigma sample's comparator search (benches/comp_offset.sp
+with its sample's netlist, slow). Figure: 50.9 CPU-seconds against 53.4, the same 16 offsets. Not
+kept: 5 % of the search, about 2 CPU-minutes over 40 samples. Each of the search's six transients
+starts from an operating point that ngspice reaches only by gmin stepping; how much of the time
+that takes was not measured.
+
+## Verdict
+
+The run stays about 7 CPU-minutes over the budget: the three ramps (70 CPU-minutes) and the 40
+sigma samples (37) are rows of the specification whose own attempts are in doc/attempts/ramp_time.md,
+and the model, whose 40 spectra and 10,000 draws are the specification's, takes 12. Not tried here:
+two runs at once (each run faster again, the wall time near 80 minutes), and an operating point kept
+between the comparator search's transients.
