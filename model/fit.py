@@ -149,6 +149,7 @@ def on_grid(sweep, grid):
         raise MeasureError(f"the sweep {u[0]:.4g}..{u[-1]:.4g} V does not cover {grid[0]}..{grid[-1]} V")
     return np.interp(grid, u, v)
 
+
 def tanh_fit(u, v):
     """(gain, width) of v = gain width tanh(u / width), least squares over the width."""
     best = None
@@ -191,18 +192,18 @@ def fit(d, netlist, static=False):
     out = []
     add = lambda k, v: out.append((k, float(v)))
 
+    def echo(*keys):
+        """Figures that blocks.sp echoed, under the same names."""
+        for k in keys:
+            add(k, need(log, k, where))
+
     # ladder and references
-    add("vrt_pin", need(log, "vrt_pin", where))
-    add("vrb_pin", need(log, "vrb_pin", where))
-    for t in range(1, 20):
-        add(f"tap{t}", need(log, f"tap{t}", where))
+    echo("vrt_pin", "vrb_pin", *[f"tap{t}" for t in range(1, 20)])
 
     # preamp: its transfer on the model's grid, and the gain and width of a tanh fitted within
     # +-0.2 V, which the mismatch terms and the noise estimate use
     a = block_transfer(os.path.join(d, "blocks_preamp.txt"), PRE_GRID, "pre", add)
-    add("pre_rout", need(log, "pre_rout", where))
-    add("pre_ldrop", need(log, "pre_ldrop", where))
-    add("pre_stail", need(log, "pre_stail", where))
+    echo("pre_rout", "pre_ldrop", "pre_stail")
 
     # string: taps m = 0..18 against preamps p = 0..11
     for m in range(19):
@@ -211,12 +212,9 @@ def fit(d, netlist, static=False):
 
     # folder pair, the same way
     block_transfer(os.path.join(d, "blocks_folder.txt"), FOLD_GRID, "fold", add)
-    add("fold_rout", need(log, "fold_rout", where))
-    add("fold_vcm", need(log, "fold_vcm", where))
+    echo("fold_rout", "fold_vcm")
     add("fold_isrc", need(log, "fold_isup", where))
-    add("fold_vdeg", need(log, "fold_vdeg", where))
-    add("fold_stail", need(log, "fold_stail", where))
-    add("fold_ssrc", need(log, "fold_ssrc", where))
+    echo("fold_vdeg", "fold_stail", "fold_ssrc")
 
     # ring: fine signals s = 0..15 against folders j = 0..3
     for s in range(16):

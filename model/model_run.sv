@@ -91,7 +91,6 @@ module model_run #(
         ths[c] += d * d / 200.0;
       end
     end
-    m.zero_draw();
     for (int c = 0; c < NT; c++) ths[c] = $sqrt(ths[c] - th0c(c) * th0c(c));
     m.zero_draw();
     m.transitions();

@@ -503,14 +503,10 @@ module umafold_model #(
     logic [15:0] f;
     logic [2:0]  c;
     int          code;
-    real         y, xc, u;
+    real         y, xc;
+    if (is_static) chain(xpin);
     for (int s = 0; s < 16; s++) begin
-      if (is_static) begin
-        chain(xpin);
-        y = fine_of(s);
-      end else begin
-        y = fine_now(s);
-      end
+      y = is_static ? fine_of(s) : fine_now(s);
       y += coff[s];
       if (with_noise && !is_static) y += noise_fine * $dist_normal(noise_seed, 0, 1000000) / 1000000.0;
       f[s] = (y > 0.0);
