@@ -33,8 +33,48 @@ xcf15 S15P S15N CKC FINE15 FB15 VDD VSS comparator_fine
 xcc0 C16P C16N CKC COARSE0 CB0 VDD VSS comparator_coarse
 xcc1 C32P C32N CKC COARSE1 CB1 VDD VSS comparator_coarse
 xcc2 C48P C48N CKC COARSE2 CB2 VDD VSS comparator_coarse
-* estimated wire loads: the comparator clock spine (about 300 um of Metal3) and each logic output to
-* the encoder (about 60 um)
+* estimated wire loads
+* each comparator input about 10 fF of wire from its ring tap or coarse tap, as the comparator
+* benches assume; the comparator clock spine about 300 um of Metal3; each logic output to the
+* encoder about 60 um
+xcws0p S0P VSS cparasitic c=10f
+xcws0n S0N VSS cparasitic c=10f
+xcws1p S1P VSS cparasitic c=10f
+xcws1n S1N VSS cparasitic c=10f
+xcws2p S2P VSS cparasitic c=10f
+xcws2n S2N VSS cparasitic c=10f
+xcws3p S3P VSS cparasitic c=10f
+xcws3n S3N VSS cparasitic c=10f
+xcws4p S4P VSS cparasitic c=10f
+xcws4n S4N VSS cparasitic c=10f
+xcws5p S5P VSS cparasitic c=10f
+xcws5n S5N VSS cparasitic c=10f
+xcws6p S6P VSS cparasitic c=10f
+xcws6n S6N VSS cparasitic c=10f
+xcws7p S7P VSS cparasitic c=10f
+xcws7n S7N VSS cparasitic c=10f
+xcws8p S8P VSS cparasitic c=10f
+xcws8n S8N VSS cparasitic c=10f
+xcws9p S9P VSS cparasitic c=10f
+xcws9n S9N VSS cparasitic c=10f
+xcws10p S10P VSS cparasitic c=10f
+xcws10n S10N VSS cparasitic c=10f
+xcws11p S11P VSS cparasitic c=10f
+xcws11n S11N VSS cparasitic c=10f
+xcws12p S12P VSS cparasitic c=10f
+xcws12n S12N VSS cparasitic c=10f
+xcws13p S13P VSS cparasitic c=10f
+xcws13n S13N VSS cparasitic c=10f
+xcws14p S14P VSS cparasitic c=10f
+xcws14n S14N VSS cparasitic c=10f
+xcws15p S15P VSS cparasitic c=10f
+xcws15n S15N VSS cparasitic c=10f
+xcwk16p C16P VSS cparasitic c=10f
+xcwk16n C16N VSS cparasitic c=10f
+xcwk32p C32P VSS cparasitic c=10f
+xcwk32n C32N VSS cparasitic c=10f
+xcwk48p C48P VSS cparasitic c=10f
+xcwk48n C48N VSS cparasitic c=10f
 xcwc CKC VSS cparasitic c=40f
 xcwf0 FINE0 VSS cparasitic c=5f
 xcwf1 FINE1 VSS cparasitic c=5f
