@@ -176,8 +176,13 @@ def ntap(c, x1, x2, y):
 
 # ---- Cells -------------------------------------------------------------------------------
 
+# tap capacitors: PMOS gate fingers 10u wide and 20u long on each tap, as in cells/ladder.spice
+LADDER_CAPS = (("T3", 4), ("T5", 5), ("T13", 1), ("T15", 3), ("T17", 4), ("T19", 3))
+
+
 def ladder():
-    # 20 segments of 1u x 2.2u between VRB and VRT, a dummy at each end
+    # 20 segments of 1u x 2.2u between VRB and VRT, a dummy at each end; above them the tap
+    # capacitors, four fingers a row in one n-well on VSS
     c = Cell("ladder")
     nodes = ["VRB"] + ["T%d" % n for n in range(1, 20)] + ["VRT"]
     pitch = 2.0
@@ -188,14 +193,76 @@ def ladder():
     for net, x, y, _ in c.pins:
         if net in ("VRB", "VRT"):
             c.label(net, x, y + 0.15)
+    straps = {}
     for net in nodes[1:-1]:
         pins = sorted((q for q in c.pins if q[0] == net), key=lambda q: q[1])
         (_, x1, y, _), (_, x2, _, _) = pins
         y1 = y if y < 0 else y - 0.3
         c.box(METAL1, x1 - 0.48, y1, x2 + 0.48, y1 + 0.3)
         c.label(net, (x1 + x2) / 2, y1 + 0.15)
-    ptap(c, -1.0, 22 * pitch, -2.6)
-    c.tie("VSS", -2.6)
+        straps[net] = ((x1 + x2) / 2, y1 + 0.3)
+    dummies = [q for q in c.pins if q[0] == "VSS"]
+
+    # tap tracks: Metal2 from each capacitor's tap, on the row's top side, to its Metal3 column
+    # at the left
+    spine = {net: -1.5 - k * PITCH for k, (net, _) in enumerate(LADDER_CAPS)}
+    reach = {}
+    for level, (net, _) in enumerate(LADDER_CAPS, 1):
+        x, y0 = straps[net]
+        y = y0 + level * PITCH
+        c.track(net, y, pins=[(net, x, y0, STUB)])
+        c.box(METAL2, spine[net] - 0.15, y - TRACK / 2, x, y + TRACK / 2)
+        c.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3",
+                              "vn_columns": 1, "vn_rows": 1}, spine[net], y)
+        reach[net] = [y, y]
+
+    # capacitor rows: fingers packed in table order, each net's PCell on its own track level
+    width, length, per_row = 10.0, 20.0, 4
+    rows, row = [], []
+    for net, count in LADDER_CAPS:
+        while count:
+            take = min(count, per_row - sum(n for _, n in row))
+            row.append((net, take))
+            count -= take
+            if sum(n for _, n in row) == per_row:
+                rows.append(row)
+                row = []
+    if row:
+        rows.append(row)
+    yn = straps["T3"][1] + (len(LADDER_CAPS) + 1) * PITCH + 2.0
+    taps_y, right = [], 0.0
+    for row in rows:
+        taps_y.append(yn)
+        ya = yn + 1.5
+        x = 0.0
+        first = len(c.pins)
+        for level, (net, count) in enumerate(row, 1):
+            start = len(c.pins)
+            x = mos(c, "pmos", width, length, [net] * count, ["VSS"] * (count + 1), x, ya) + 0.3
+            gates = [q for q in c.pins[start:] if q[0] == net]
+            y = ya + width + 0.51 + level * PITCH
+            c.track(net, y, pins=gates)
+            c.box(METAL2, spine[net] - 0.15, y - TRACK / 2, gates[0][1], y + TRACK / 2)
+            c.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3",
+                                  "vn_columns": 1, "vn_rows": 1}, spine[net], y)
+            reach[net][1] = max(reach[net][1], y)
+        # one implant over the row: PCells 0.38 um apart leave pSD gaps under pSD.b
+        c.box(PSD, -0.18, ya - 0.3, x - 0.12, ya + width + 0.3)
+        c.tie("VSS", yn, pins=[q for q in c.pins[first:] if q[0] == "VSS"])
+        right = max(right, x)
+        # the next row's well tap 1 um above this row's last track
+        yn = ya + width + 0.51 + (len(row) + 1) * PITCH + 0.2
+    bar = right + 1.0
+    for yn in taps_y:
+        ntap(c, -0.5, bar + 0.5, yn)
+    c.box(NWELL, -1.0, taps_y[0] - 1.0, bar + 1.5, taps_y[-1] + 1.5 + width + 0.8)
+    for net, (y1, y2) in reach.items():
+        c.box(METAL3, spine[net] - 0.15, y1 - 0.15, spine[net] + 0.15, y2 + 0.15)
+
+    # VSS: the ladder's substrate strip, and a Metal1 bar from it to every row's well tap
+    ptap(c, -1.0, bar + 0.5, -2.6)
+    c.tie("VSS", -2.6, pins=dummies)
+    c.box(METAL1, bar - 0.25, -2.6, bar + 0.25, taps_y[-1])
     c.label("VSS", 0.0, -2.6)
     return c
 

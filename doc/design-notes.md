@@ -1069,11 +1069,21 @@ fine signal, not one folder bandwidth.
 | cap_cmim 10u x 10u between mirrored taps Tn and T(20-n) | 2.10 | 0.62 | 0.23 / 0.31 | 8.4 | 9 x 100 um2 = 900 um2 |
 | segments w=2u (half R, about 50 uA) | 1.19 | 0.42 | 0.16 / 0.23 | 6.5 | +25 uA from VRT/VRB (+8 uW); doubles R3's 25 uA limit |
 | segments w=4u (quarter R, about 100 uA) | 0.64 | 0.22 | 0.13 / 0.27 | 4.8 | +75 uA (+24 uW); breaks R3's 25 uA limit |
+| bare, 25 uA, on the cells as they now stand | 2.98 | 4.56 | whole bench 2.51 / 4.06 against 1.08 / 2.43 stiff | 68 | - |
+| PMOS gate capacitors on T3, T5, T13, T15, T17, T19 (25.9 pF at tt, the ladder as now drawn) | 0.64 | 1.07 | whole bench 1.17 / 2.62 against 1.08 / 2.43 stiff | 7 | 4000 um2 of gate; cell 259 to 7755 um2 |
 
 None is worth its area or current for a 0.05 LSB gain: the ladder stays as it is. If the ladder
 were to be improved later, the differential MIM caps between mirrored taps give the most per um2
 (the threshold is REFP - REFN). Note: cap_cmim 10u x 10u is about 150 fF (1.5 fF/um2 plus 40
 aF/um of edge, capacitors_mod.lib), not 1.5 pF.
+
+The last two rows come from the feedthrough bench at tt on the cells as they now stand, with the
+ladder and bias extracted (`signoff sim signoff/umafold.toml feedthrough --corner tt`, the bare
+ladder through a scratch copy of that configuration naming the previous cell). There the ladder's
+ripple is several times the first cut's, so the tap capacitors of the third plan were drawn. The
+ladder's share is given as the whole bench's reversing figures beside those of the same bench with
+an ideal 1 nF on every tap (a diagnostic, not a design), and the delay as the common delay's excess
+over that run. The sizes and figures are in the section "Quiet reference ladder".
 
 ### Failures met, cause and fix
 - First analysis: only 6 of 61 thresholds matched. Cause: the fine signals lag the pins by 1.65 ns
@@ -1314,7 +1324,7 @@ The table below gives each cell's contents and matching, and its area as signoff
 
 | Cell | Contents | Matching | Area (um2) |
 |---|---|---|---|
-| ladder | 20 rppd segments 1u x 2.2u | one row of unit segments, a dummy at each end, taps strapped head to head in Metal1 | 259 |
+| ladder | 20 rppd segments 1u x 2.2u; 20 PMOS gate fingers 10u x 20u as tap capacitors on T3, T5, T13, T15, T17 and T19 | one row of unit segments, a dummy at each end, taps strapped head to head in Metal1; above it the capacitors, four fingers a row in one n-well on VSS with a well tap under each row, each tap's fingers on a Metal2 track that reaches a Metal3 column of its own at the left (the capacitors need no matching) | 7755 |
 | string | 2 x 18 segments, 4 terminations, 20 delay taps, 6 coarse taps 0.5u x 62.5u, 6 MIM 4.6u x 4.6u | P and N segments alternate in one row, so each P node sits beside its N node; a dummy at each end. Under the row, each coarse tap folded into five series segments of 12.5u, all 30 in one row at the string's pitch between two dummies, P and N of a tap side by side, its MIM (top plate to the K port, bottom plate to VSS) under it | 5562 |
 | ring | 2 x 16 segments 0.5u x 7.4u, 32 output taps | as the string; the loop closes on two Metal2 tracks under the row (the twist) | 2113 |
 | bias | 3 rppd, 4 NMOS, 3 PMOS | resistors as equal series segments; the PMOS diode and its copy crossed A B B A in one diffusion; NMOS mirror devices at one pitch between dummies | 1592 |
@@ -1331,7 +1341,7 @@ of each configuration on the final schematics, and every one ended SIGNOFF PASS.
 
 | Cell | Row | Worst of tt, slow, fast | DRC | LVS | Run |
 |---|---|---|---|---|---|
-| ladder | tap_error, at most 0.1 mV | 0.009 mV | clean | match | 23 s, with the planted fault |
+| ladder | tap_error, at most 0.1 mV | 0.0093 mV (fast) | clean | match | 24 s, with the planted fault |
 | string | midpoints, at most 0.1 mV | 0.019 mV | clean | match | 17 s |
 | ring | interpolation, at most 0.1 mV | 0.014 mV | clean | match | 19 s |
 | bias | reference_current, 8 to 13.5 uA | 8.94 uA (slow) to 12.59 uA (fast) | clean | match | 18 s |
@@ -1442,3 +1452,180 @@ around the model reports 180 failures (the faults check of `signoff run signoff/
 6. **Via stacks to the MIM under the minimum metal area.** A one-cut via_stack from Metal1 to
    Metal5 or TopMetal1 leaves Metal2 to Metal4 pads of 0.06 um2 (M2.d, M3.d, M4.d, 36 errors).
    Fix: a 0.6 um square on each of those layers at every stack.
+
+## Quiet reference ladder (third plan, item 2)
+
+The preamps' reference gates draw charge from the ladder taps as the input slews, so each quad's
+reference REFP - REFN moves by kappa_q times dvd/dt. The bare ladder gives the mid taps about
+3.2 kOhm and nothing to hold them, and its largest kappa_q read 1.4-1.9e-10 s over the corners.
+The ladder keeps its 25 uA and its 20 equal segments (R3), and six of its odd taps now carry a
+capacitor to VSS: PMOS gates on the tap over an n-well tied to VSS (source, drain and well on
+VSS), 25.9 pF in all at tt. The capacitor sizes and their reasons are in cells/ladder.spice.
+
+| tap | quad served | tap resistance (tt) | fingers 10u x 20u | capacitance at tt, slow, fast (pF) |
+|---|---|---|---|---|
+| T3 | 1 (REFP) | 1.6 kOhm | 4 | 3.63, 3.43, 4.26 |
+| T5 | 2 (REFP) | 2.4 kOhm | 5 | 4.89, 4.60, 5.76 |
+| T13 | 3 (REFN) | 2.9 kOhm | 1 | 1.37, 1.29, 1.56 |
+| T15 | 2 (REFN) | 2.4 kOhm | 3 | 4.47, 4.22, 5.00 |
+| T17 | 1 (REFN) | 1.6 kOhm | 4 | 6.43, 6.09, 7.07 |
+| T19 | 0 (REFN) | 0.6 kOhm | 3 | 5.15, 4.91, 5.59 |
+
+A PMOS gate at the taps' 0.66-0.94 V is in depletion over its n-well, so its capacitance rises
+with the tap's voltage, from 4.3 to 8.6 fF/um2 at tt, and a finger on an upper tap holds up to
+twice the charge of one on a lower tap. This is why the upper taps get fewer fingers for more
+capacitance, and why T1 stays bare while T19 holds quad 0.
+
+### What was run
+
+- kappa_q: a scratch configuration under build/ with one bench, a copy of model/ripple.sp, whose
+  post script computes kappa_q as model/fit.py does (Im of REFP - REFN against vd at the pins at
+  25 MHz, over omega), run by `signoff sim CONFIG ripple --corner C [--at temp=100]`. The other
+  leaves are as in signoff/umafold.toml (bias extracted, the rest schematic), with the ladder either
+  extracted from build/gds/ladder.gds or as its schematic. About 17 s a run.
+- Capacitance and gate current of one finger: a scratch deck with one PMOS and one NMOS finger,
+  its gate on a source at each tap's voltage, .op for the gate current and .ac at 25 MHz, at tt,
+  slow, fast and slow at 100 C.
+- The sizing: from a bare run and a run with a known capacitor on every tap, each tap's load and
+  injected current were solved for at each quad's operating point, as a linear network of the 20
+  segments (R from the ladder bench's ladder_kohm at the corner) and those loads. The fitted network
+  predicted the largest kappa_q of three other distributions within 0.2 % of their runs (tt), so finger
+  counts were chosen on it, adding one finger at a time where it most lowered the worst kappa_q
+  over tt, slow, fast and slow at 100 C, until every corner reached 0.2 of its bare figure. Every
+  figure below is from a run, except the two trials marked as predicted in the sizes tried.
+- The cell: `signoff run signoff/ladder.toml` (DRC, LVS, extraction with wire resistance, tap_error
+  at tt, slow and fast, the planted fault), and `signoff sim signoff/ladder.toml ladder --corner C
+  --schematic` for the schematic's tap_error.
+- The model: `signoff sim signoff/umafold.toml model --corner slow --at temp=100 --out
+  build/signoff/m_slow100`, and the same bench before the change on a scratch copy of
+  signoff/umafold.toml whose ladder entry names the previous commit's schematic and GDS.
+- The feedthrough bench at tt (`signoff sim signoff/umafold.toml feedthrough --corner tt`), before
+  and after the same way, and once with an ideal 1 nF on every tap of the bare ladder (a
+  diagnostic, not a design).
+
+### Figures
+
+The largest |kappa_q| at each corner, from the ripple block run, is given below; the quad where
+it falls is in brackets. The bare ladder read the same as schematic and extracted within 0.1 %.
+
+| corner | bare ladder, extracted (s) | with capacitors, schematic (s) | with capacitors, extracted (s) | extracted against bare |
+|---|---|---|---|---|
+| tt | 1.741e-10 (2) | 3.07e-11 | 3.02e-11 (3) | 0.173 |
+| slow | 1.918e-10 (2) | 3.76e-11 | 3.70e-11 (3) | 0.193 |
+| fast | 1.373e-10 (1) | 2.62e-11 | 2.60e-11 (0) | 0.189 |
+| slow, 100 C | 1.417e-10 (1) | 2.44e-11 | 2.42e-11 (0) | 0.171 |
+
+At slow, 100 C every quad's kappa_q (extracted, 1e-11 s, quads 0 to 4; quads 9 to 5 mirror them)
+reads as follows. The model bench's own block run at that corner gave the same figures in its
+model_params.txt (ripple_kappa_0 2.42e-11, before 7.39e-11; largest before 1.417e-10 at quad 1).
+
+| quad | 0 | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|
+| bare | 7.39 | 14.17 | 13.28 | 6.73 | 0.86 |
+| with capacitors | 2.42 | 1.66 | 1.37 | 1.66 | 0.26 |
+
+The capacitors turn the taps' response from a derivative into a first-order low pass, so the part
+of REFP - REFN in phase with vd grows (largest 0.0049 to 0.0111 of vd at 25 MHz, tt) while the
+magnitude falls by about 2.3 (quad 2: 0.0278 to 0.0119). The model carries only the quadrature
+part, which moves a threshold by kappa_q times the slope. The feedthrough bench below reads the
+whole ripple in the transistors' transient.
+
+The ladder cell's own figures follow. Gate current and capacitance are sums over the fingers from
+the finger bench (schematic).
+
+| figure | tt | slow | fast | slow, 100 C |
+|---|---|---|---|---|
+| tap_error, schematic, bare (mV) | 0.00004 | 0.00004 | 0.00004 | - |
+| tap_error, schematic, with capacitors (mV) | 0.00024 | 0.00008 | 0.0019 | - |
+| tap_error, extracted with wire resistance (mV, limit 0.1) | 0.0083 | 0.0076 | 0.0093 | - |
+| tap capacitance in all (pF) | 25.9 | 24.5 | 29.2 | 28.0 |
+| gate current in all (nA) | 0.17 | 0.04 | 1.69 | 0.09 |
+
+`signoff run signoff/ladder.toml` ended SIGNOFF PASS: DRC clean, LVS match, the planted fault
+caught, ladder.area_um2 7755.0 (259 bare) and ladder.wiring_fF 553.7.
+
+The model's SNDR at slow, 100 C (40 draws, `signoff sim` of the model bench) is given below.
+
+| figure | bare ladder | with capacitors |
+|---|---|---|
+| sndr_db, 10th percentile | 29.31 | 30.37 |
+| median, lowest | 30.75, 28.04 | 31.90, 28.51 |
+| tl_agree_rms_lsb | 0.0194 | 0.0194 |
+| nmc_yield_pct | 100 | 100 |
+| largest ripple_kappa_q (s) | 1.417e-10 | 2.42e-11 |
+| tau_fold (s) | 1.619e-09 | 1.610e-09 |
+
+The row stays missed (33 dB). The quiet ladder gives 1.06 dB of the 3.7 dB that the row lacks at
+this corner, against the 0.8 dB that the plan's one-change table gave at fast.
+
+The feedthrough bench at tt (transistors, ladder and bias extracted) reads as follows.
+
+| figure | bare ladder | with capacitors | ideal 1 nF on every tap (diagnostic) |
+|---|---|---|---|
+| ladder_ripple_mv (tap) | 2.98 (T15) | 0.64 (T15) | 0.005 (T17) |
+| ref_shift_peak_mv / rms | 4.56 / 2.83 | 1.07 / 0.56 | 0.008 / 0.004 |
+| ft_thresh_rms_mv / peak | 2.51 / 4.06 | 1.17 / 2.62 | 1.08 / 2.43 |
+| ft_common_rms_mv | 0.65 | 0.62 | 0.31 |
+| ft_delay_ps | 2174 | 2113 | 2106 |
+| pairs matched, missed | 57, 4 | 57, 4 | 59, 0 |
+
+The reference's whole move at the threshold passages falls fourfold to fivefold, in line with
+kappa. What is left of the reversing threshold error is the folders' and ring's own delay spread
+(the section "Input feedthrough into the ladder").
+
+The extracted ladder adds 20 PSP devices to the whole-circuit benches. Run in pairs on the same
+machine load, the static bench at tt took 54.3 s of CPU against 51.9 s with the bare ladder and
+moved no figure by more than 1e-5, and the feedthrough bench took 131 s against 128 s.
+
+### Sizes tried
+
+Each trial below was judged on the largest kappa_q against the bare ladder's at the same corner.
+
+| trial | capacitance | largest kappa_q against bare | outcome |
+|---|---|---|---|
+| ideal capacitors, equal on all 19 taps (schematic, scratch) | 20 pF | 0.42 at tt | too little where the ripple is |
+| ideal, in proportion to 1/R of each tap | 20 pF | 0.47 at tt | the same |
+| ideal, in proportion to R of each tap | 20 pF | 0.47 at tt | the same |
+| ideal, in proportion to the square root of R | 20 pF | 0.44 at tt | the same |
+| 12 PMOS fingers 4u x 4u on every tap | 23 pF at tt | 0.32-0.38, predicted by the fitted network | spread too thin |
+| 234 PMOS fingers 4u x 4u on the odd taps | 25 pF at tt | 0.18-0.20, predicted by the fitted network | not drawn: too many devices |
+| 40 NMOS fingers 10u x 10u on the six taps (schematic) | 49 pF at tt | 0.13 at tt | tap_error 1.60 mV at fast (failure 1) |
+| 40 PMOS fingers 10u x 10u on the six taps | 26 pF at tt | 0.171-0.192 extracted | drawn, 7884 um2, SNDR 30.37 dB; replaced by the next |
+| 20 PMOS fingers 10u x 20u (kept) | 25.9 pF at tt | 0.171-0.193 extracted | 7755 um2, SNDR 30.37 dB |
+
+### Failures met, cause and fix
+
+1. **The plan's NMOS gates leaked the ladder out of its row.** With the taps' capacitors as
+   sg13_lv_nmos in inversion (40 fingers of 10u x 10u, 4000 um2), the ladder bench read tap_error
+   0.27 mV at tt, 0.06 mV at slow and 1.60 mV at fast (schematic, limit 0.1 mV): the fingers drew
+   216 nA at tt and 1.42 uA at fast through the 2.2 nm oxide, and the ladder's 25 uA cannot hold
+   its taps against that. Half the area would give the same capacitance and still bow the taps by
+   about 0.8 mV at fast (an estimate by proportion, not run). Fix: PMOS gates in depletion over an
+   n-well on VSS, which leak at most 0.14 nA a finger at ff, 100 C (1.69 nA in all) and hold
+   4.3-8.6 fF/um2 against the NMOS's 12. The tap_error row then reads 0.0019 mV at fast on the
+   schematic.
+2. **Capacitors sized by each tap's resistance missed by half.** Distributed by rule (equal, 1/R,
+   R or its square root), 20 pF took the largest kappa_q only to 0.42-0.47 of the bare ladder's.
+   Cause: the ripple that counts is REFP - REFN of quads 1 and 2 (taps T3, T5 and their mirrors),
+   not each tap's own impedance, and the ends are near the 50 Ohm pins already. Fix: the counts
+   chosen on the fitted network, which put nearly all the capacitance on six taps.
+3. **The planted fault stopped applying.** After the ladder's drawing function grew, `signoff run
+   signoff/ladder.toml` ended with faults ERROR (the patch's hunk failed). Fix: the patch made
+   again against the new function; it straps the same segment (T10 to T11) and is caught by LVS.
+4. **A false cost in CPU time.** The first drawing (40 fingers) seemed to make the feedthrough
+   bench 30 % slower (118 s against 91 s of CPU), but those runs had different loads beside them:
+   run as a pair, the bare and the drawn ladder took 128 and 131 s. The fingers were made 20u long
+   anyway, which halves the extracted devices at the same capacitance, since the n-well's path to
+   its tap runs across the 10 um width whatever the length.
+
+### Not run, and open
+
+- The n-well's series resistance is in neither the schematic nor the extraction (Magic's rules give
+  no n-well sheet resistance). By hand, a sheet of 3 kOhm/sq across the 10 um width with the well
+  tap on one side gives each finger a time constant of about 0.9 ns, a resistance of at most 0.14
+  of the capacitor's reactance at 25 MHz.
+- The model was run with the new ladder at slow, 100 C alone, and the feedthrough bench at tt
+  alone. The other corners of the model, sigma, ramp, power, bw, the extracted core
+  (signoff/core.toml), the crossings and `make model-compare` were not run with the new ladder.
+- Changes to the preamps (the third plan's item 3) move the injected charge; the ripple block run
+  at every corner must be read again after them, against the quarter that R3's ladder is held to.
