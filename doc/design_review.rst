@@ -9,7 +9,10 @@ The plan was reviewed four times by reading, each time by reviewers who had only
 specification and the plan: the first plan (R1-R11), a second reading of it (S1, S2), the
 second gain chain (V1-V5), and that chain's stack and gain-bandwidth sums before sizing
 (V6-V10, hand sums and a behavioural ring and converter model, no transistor run). K1 was
-found in the first circuit's waveforms. Each row below gives
+found in the first circuit's waveforms. W1-W5 come from a reading of the landed design against
+its SNDR row, with model and bandwidth runs on copies of it. The third plan (its own page, "umafold:
+third plan, SNDR at the worst corner") was then reviewed before sizing by one reviewer who had
+only the specification, the plans and the kit's device tables, by hand (X1-X7). Each row below gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Severity is high where a binding row fails, medium where a budget or a project row fails,
 and low where only a margin shrinks. Figures and states stand in the README's results table and
@@ -178,3 +181,87 @@ in signoff/pending.
      - medium
      - tl_sigma read per folder and phase; more averaging or preamp area where it fails
      - sigma bench breakdown; the per-transition residuals of the sigma samples
+   * - W1
+     - slow, 1.08 V, 100 C, where the folds are slowest: the model reads 31.03 dB at the 10th
+       percentile (median 32.50), below the 31.77 dB at fast that was called the worst corner;
+       the SNDR attempts had been judged at fast
+     - high
+     - the sndr and sndr_stretch rows hold at both ends of the temperature range; the attempts
+       are judged at the worst point found by simulation
+     - the model bench at every corner at 0 and 100 C (rows sndr, sndr_stretch)
+   * - W2
+     - no wire between the ring taps and the fine comparators, nor between the coarse taps and
+       the coarse comparators, while the comparator benches assume 10 fF a leg: with it, bw at
+       slow, 100 C reads 80.0 MHz (not 98.5) and the delay spread 50 ps (not 31)
+     - high
+     - 10 fF of estimated wire on every comparator input in the analog level, estimated wires at
+       the preprocessor level (odd ladder taps, bias lines, delayed string taps), and the
+       equalising resistors sized again with them
+     - bw bench f3db_mhz and delay_spread_ps at slow, 100 C; the model's block runs; ramp
+   * - W3
+     - the model's poles and delays come from schematic leaves, while the extracted core reads
+       81.1 MHz and a 77.5 ps spread against 98.5 MHz and 31 ps: the printed SNDR is that of a
+       faster circuit than the one drawn
+     - high
+     - the model's bandwidth, delay and ripple block runs on the extracted core's netlist as a
+       recorded target, and the equalising resistors checked on the extracted core
+     - make extracted-model (SNDR at slow, 100 C, extracted) and make extracted (delay spread),
+       recorded in the design notes
+   * - W4
+     - the preamps' reference gates move each quad's reference by 2.86 mV rms at its threshold,
+       most where the tap sees about 3.2 kOhm; the model's spectrum at fast shows the third
+       harmonic at -36 dBc
+     - medium
+     - a capacitor from each ladder tap to VSS at 25 uA, drawn in the ladder cell
+     - the ripple block run's coefficients at every corner; the ladder cell's tap_error row; the
+       model's SNDR
+   * - W5
+     - model at fast, one change at a time: the post-fold pole twice as fast 33.08 dB, no ripple
+       32.59, mismatch x 0.8 32.41, the pre-fold pole, delay spread and coarse delay nothing;
+       noise moves the 10th percentile by 0.08-0.25 dB, not the 0.01 dB that was written
+     - high
+     - the third plan: a faster post-fold pole paid by the fine comparators' input capacitance
+       and the preamps' current, and the quiet ladder; the noise figure corrected in the
+       documents
+     - bw bench per node; the model's tau_fold and SNDR at the worst point
+   * - X1
+     - the third plan's one-change table was read at fast without the wires; at slow, 100 C with
+       the wires the design reads 29.31 dB, so its two changes do not reach 33 dB there
+     - high
+     - the one-change table repeated at slow, 100 C with the wires to set the targets; a miss is
+       judged at that point with three attempts
+     - the model at slow, 100 C; doc/attempts/sndr.md
+   * - X2
+     - comparators at 7 fF and folders at 1.8 mA raise the post-fold pole about 1.6 times, not 2;
+       twice needs about 6.1 mW
+     - high
+     - every resistance after the folder pairs scales down with their current; the best figure
+       inside 5 mW is recorded with its sums
+     - the model's tau_fold; bw bench per node at slow, 100 C; power bench at tt
+   * - X3
+     - at constant current density the cascode source pole does not rise
+     - low
+     - claim withdrawn; the cascode's density priced in the stack sum
+     - bw bench per node; the stack sum in the design notes
+   * - X4
+     - the power sums disagree and slow-sized currents run 12 % higher at tt
+     - medium
+     - currents given at tt; the power bench decides
+     - power bench at tt (row power)
+   * - X5
+     - a capacitor sized to each tap alone needs 7.7-38 pF a tap, about 27 pF in all on the
+       network; gate leakage must stay under about 50-120 nA; the ladder settles in about 0.4 us
+     - medium
+     - capacitors sized on the network by the ripple run, gate current read at fast, 100 C,
+       benches started from their operating point
+     - the ripple block run at every corner; the ladder cell's tap_error at tt, slow and fast
+   * - X6
+     - 7 fF of comparator input gives at least 5.3 mV of offset, above the second plan's 3.5 mV
+     - low
+     - the budget becomes 5.5 mV; the 3.5 mV plan budget is given up
+     - comparator offsets in the sigma bench (comp_term_rms_mv); tl_sigma
+   * - X7
+     - preamp inputs shrunk with their current raise tl_sigma to about 1.84 mV
+     - medium
+     - the preamp inputs keep their area
+     - sigma bench (row tl_sigma)
