@@ -1,19 +1,9 @@
 * umafold model block runs
 * ------------------------------------------------------------------------------------------
-* blocks.sp: DC, transfer and noise runs of each block for the model
+* blocks.sp: DC, transfer and noise of each block alone
 * ------------------------------------------------------------------------------------------
-* model/params.sh puts the corner's header and netlist above this body. Each block sits in the
-* bench alone, biased from its own bias cell, so that the model composes them by its equations:
-*   ladder   tap voltages from the reference pins (50 Ohm sources, as in the other benches)
-*   preamp   open-output transfer v(u), differential output resistance, output common mode,
-*            tail sensitivity d ln I / d VBN, input-referred noise
-*   folder   one pair swept with the others held steered as at its crossing; transfer, output
-*            resistance, output common mode, tail and source sensitivities, input-referred noise
-*   string   transfer from the 12 preamp sources (each behind the preamp's output resistance)
-*            to the 19 string taps, one source at a time
-*   ring     transfer from the 4 folder sources (each behind the folder's output resistance) to
-*            the 16 fine signals, one folder at a time
-* Figures are echoed as `name = value`; the sweeps go to blocks_*.txt.
+* Each block is biased from its own bias cell and loaded by the resistance that the next block
+* shows, so that the model composes them by its equations.
 .param vdd=1.2
 .param rpo=6.4k
 .param rfo=22k
@@ -125,6 +115,11 @@ xring g0p g0n g1p g1n g2p g2n g3p g3n
 set wr_singlescale
 set wr_vecnames
 set noaskquit
+
+* A failed operating point leaves an empty plot, a failed noise run leaves none (so that `setplot
+* previous` steps to an older plot), and ngspice still exits 0 once a later run succeeds. Stop at
+* the first failure instead.
+set strict_errorhandling
 
 * ---- operating point: ladder taps, preamp output common mode -------------------------------
 op
