@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------------------------------
 """The model's parameters from its block runs at one corner, and its mismatch sigmas.
 
-  python3 -m model.fit DIR NETLIST [--static] > DIR/model_params.txt
+  python3 -m model.fit DIR NETLIST [--static] [--sizes SCHEMATIC] > DIR/model_params.txt
 
 DIR holds what model/params.sh ran: blocks.log and blocks_*.txt (model/blocks.sp), ac_*.txt
 (model/ac.sp) and comp.log (the comparator search, model/comparator.py); with --static, blocks.*
 alone (the static model of the encoder's bench). NETLIST is the netlist
-that those runs read: device sizes come from it, Pelgrom coefficients from the kit's mismatch
+that those runs read: device sizes come from it, or from SCHEMATIC where NETLIST holds leaves
+extracted finger by finger under other names, and Pelgrom coefficients from the kit's mismatch
 libraries under PDK_ROOT. The output is one `name value` line a parameter, in the order that
 model/umafold_model.sv reads them; a missing or unreadable figure stops it with an error.
 
@@ -183,10 +184,12 @@ def group_delay(f, phase):
     return -(ph[1] - ph[0]) / (2 * math.pi * (f[1] - f[0]))
 
 
-def fit(d, netlist, static=False):
+def fit(d, netlist, static=False, sizes=None):
     """The parameters, in order, as (name, value) pairs. static: from blocks.sp alone, with
     the poles, delays, noise and comparator terms written as 0 (the model refuses to run its
-    time domain on them)."""
+    time domain on them). sizes: the netlist whose device sizes give the mismatch sigmas, if
+    not NETLIST."""
+    sizes = sizes or netlist
     log = echoed(os.path.join(d, "blocks.log"))
     where = os.path.join(d, "blocks.log")
     out = []
@@ -228,14 +231,14 @@ def fit(d, netlist, static=False):
             add(k, 0.0)
     else:
         dynamics(d, add, a)
-    sigmas(netlist, add)
+    sigmas(sizes, add)
     if static:
         add("comp_offset", 0.0)
         for k in comparator.DEVICES:
             add(f"comp_sigma_{k}", 0.0)
         add("coarse_vt", 0.0)
     else:
-        comparator_terms(d, netlist, add)
+        comparator_terms(d, sizes, add)
     return out
 
 
@@ -337,10 +340,21 @@ def comparator_terms(d, netlist, add):
 
 
 def main():
-    args = [a for a in sys.argv[1:] if a != "--static"]
+    args = sys.argv[1:]
+    static = "--static" in args
+    args = [a for a in args if a != "--static"]
+    sizes = None
+    if "--sizes" in args:
+        i = args.index("--sizes")
+        if i + 1 >= len(args):
+            raise MeasureError("--sizes needs a netlist")
+        sizes = args.pop(i + 1)
+        args.pop(i)
+        if not os.path.isfile(sizes):
+            raise MeasureError(f"{sizes}: no such netlist")
     if len(args) != 2:
-        raise MeasureError("usage: python3 -m model.fit DIR NETLIST [--static]")
-    for name, value in fit(args[0], args[1], static="--static" in sys.argv[1:]):
+        raise MeasureError("usage: python3 -m model.fit DIR NETLIST [--static] [--sizes SCHEMATIC]")
+    for name, value in fit(args[0], args[1], static=static, sizes=sizes):
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} {value:.9g}")

@@ -13,12 +13,23 @@ case "$mode" in full|static) ;; *) echo "params: unknown mode $mode" >&2; exit 2
 root="$(pwd)"
 source benches/deck.sh
 
+# mismatch sizes from the leaves' schematics where the netlist holds them extracted finger by
+# finger (MODEL_SIZES=schematic)
+sizes=()
+if [ "${MODEL_SIZES:-}" = schematic ]; then
+  cat cells/{ladder,bias,preamp,string,folder,ring,comparator_fine,comparator_coarse}.spice > "$dir/sizes.spice"
+  sizes=(--sizes "$dir/sizes.spice")
+elif [ -n "${MODEL_SIZES:-}" ]; then
+  echo "params: unknown MODEL_SIZES=$MODEL_SIZES" >&2
+  exit 2
+fi
+
 # DC, transfer and noise of each block alone
 make_deck model/blocks.sp blocks.sp "$SIGNOFF_NETLIST" ""
 run_deck blocks
 
 if [ "$mode" = static ]; then
-  python3 -m model.fit "$dir" "$SIGNOFF_NETLIST" --static > "$dir/model_params.txt"
+  python3 -m model.fit "$dir" "$SIGNOFF_NETLIST" --static "${sizes[@]}" > "$dir/model_params.txt"
   exit 0
 fi
 
@@ -37,4 +48,4 @@ cm=$(sed -n 's/^fold_vcm = \([-0-9.eE+]*\)$/\1/p' "$dir/blocks.log")
 make_deck "$dir/comp_body.sp" comp.sp "$dir/comp_cells.spice" ".param cm=$cm"
 run_deck comp
 
-python3 -m model.fit "$dir" "$SIGNOFF_NETLIST" > "$dir/model_params.txt"
+python3 -m model.fit "$dir" "$SIGNOFF_NETLIST" "${sizes[@]}" > "$dir/model_params.txt"

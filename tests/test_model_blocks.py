@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------------------
-# test_model_blocks.py: the model's block runs stop on a failed operating point
+# test_model_blocks.py: the model's block runs and their sizes for the mismatch
 # ------------------------------------------------------------------------------------------
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -56,8 +57,15 @@ def transfers(log):
     return re.findall(r"^w[sr] \d+ \d+ = [-+0-9.eE]+$", log, re.M)
 
 
-def test_good_operating_points(tmp_path):
-    code, log = blocks(tmp_path)
+@pytest.fixture(scope="module")
+def good_run(tmp_path_factory):
+    path = tmp_path_factory.mktemp("blocks")
+    code, log = blocks(path)
+    return path, code, log
+
+
+def test_good_operating_points(good_run):
+    _, code, log = good_run
     assert code == 0, log[-3000:]
     assert "blocks done" in log
     assert len(transfers(log)) == 19 * 12 + 16 * 4
@@ -71,3 +79,45 @@ def test_planted_operating_point_stops_the_run(tmp_path):
     # without the check ngspice runs on, echoes "ws m 5 = " blank and exits 0
     assert not re.search(r"^ws \d+ 5 = ", log, re.M)
 
+
+
+# ---- sizes for the mismatch ---------------------------------------------------------------
+
+def fit(path, netlist, *extra):
+    return subprocess.run([sys.executable, "-m", "model.fit", str(path), str(netlist), "--static",
+                           *map(str, extra)], cwd=ROOT, capture_output=True, text=True)
+
+
+def renamed(text, cell):
+    """CELL's devices renamed X0, X1, ... as an extraction names them."""
+    out, inside, n = [], False, 0
+    for line in text.splitlines():
+        if line.lower().startswith(f".subckt {cell} "):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif inside and re.match(r"x\w+\s", line, re.I):
+            line, n = re.sub(r"^x\w+", f"X{n}", line, flags=re.I), n + 1
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_sizes_from_the_schematic(good_run):
+    path, code, _ = good_run
+    assert code == 0
+    schematic = path / "cells.spice"
+    extracted = path / "extracted.spice"
+    extracted.write_text(renamed(schematic.read_text(), "folder"))
+    plain = fit(path, schematic)
+    assert plain.returncode == 0, plain.stderr
+    assert re.search(r"^fold_pair_vt [0-9.e-]+$", plain.stdout, re.M)
+    assert fit(path, extracted).returncode != 0
+    sized = fit(path, extracted, "--sizes", schematic)
+    assert sized.returncode == 0, sized.stderr
+    assert sized.stdout == plain.stdout
+
+
+def test_sizes_missing_or_garbled(good_run):
+    path, _, _ = good_run
+    assert fit(path, path / "cells.spice", "--sizes", path / "none.spice").returncode == 2
+    assert fit(path, path / "cells.spice", "--sizes").returncode == 2
