@@ -1,25 +1,29 @@
 # ------------------------------------------------------------------------------------------
 # Makefile: builds, tests and sign-off of umafold
 # ------------------------------------------------------------------------------------------
-#   make ramp       main job: the whole circuit converts a ramp at typical
-#   make test       tests of the measurement package and the encoder
-#   make signoff    signoff run on every configuration in signoff/, then the pending list
-#   make crossings  shortest bench of each block at the crossings (outside CI)
-#   make extracted  bandwidth of the extracted core at slow, 100 C (outside CI)
-#   make datasheet  cell pictures and the datasheet's plots from the last sign-off run
-#   make model-compare  the model against the transistors on the feedthrough sine (outside CI)
 PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/encoder/encoder.spice build/encoder/encoder_cosim.vvp
-# runs at once within a sign-off run: with eight at once on this 8-vCPU machine each ramp took 27
-# CPU-minutes, against 22 in an earlier run that had fewer benches beside it
-SIGNOFF_JOBS ?= 4
 
-.PHONY: all build deps test ramp signoff crossings extracted datasheet model-compare ci clean
+# sign-off configurations
+# umafold.toml holds nearly all the work, so it takes every core but one and the others run one
+# after another on that one, the extracted core first. Two cores are the least it takes, to
+# keep a 2-core machine near 90 minutes.
+MAIN         := signoff/umafold.toml
+BESIDE       := signoff/core.toml $(filter-out $(MAIN) signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n - 1 : 2 )))
+
+# points of the extracted core's static runs
+EXTRACTED_CORNERS ?= tt,slow,fast
+EXTRACTED_VDD     ?= 1.08,1.32
+EXTRACTED_TEMP    ?= 0,100
+
+.PHONY: all build deps test ramp signoff crossings extracted extracted-model extracted-static \
+        datasheet model-compare ci clean
 all: build
 
 -include layout/layout.mk
 
+# ---- build and tests ----------------------------------------------------------------------
 build: $(ENCODER) $(GDS)
 
 $(ENCODER) &: rtl/encoder.sv rtl/encoder_cosim.sv flow/build_encoder.sh flow/verilog_to_spice.py
@@ -34,15 +38,40 @@ test: deps build
 ramp: build
 	signoff sim signoff/umafold.toml ramp --corner tt
 
+# ---- sign-off -----------------------------------------------------------------------------
+# Each configuration's output goes to build/signoff/NAME.log and is printed when it ends. Any
+# configuration that fails fails the target.
 signoff: build
-	@status=0; for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || status=1; done; \
-	echo "---- signoff/pending (open items, each with its reason) ----"; cat signoff/pending; exit $$status
+	@mkdir -p build/signoff; status=0; \
+	signoff run -j $(SIGNOFF_JOBS) $(MAIN) > build/signoff/umafold.log 2>&1 & main=$$!; \
+	for config in $(BESIDE); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
+	  signoff run -j 1 $$config > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	done; \
+	wait $$main || status=1; \
+	cat build/signoff/umafold.log; \
+	echo "---- signoff/pending (open items, each with its reason) ----"; cat signoff/pending; \
+	exit $$status
 
+ci: test signoff
+
+# ---- outside CI ---------------------------------------------------------------------------
 crossings: build
 	bash benches/crossings.sh
 
+# bandwidth and delay spread of the extracted core
 extracted: build
-	signoff sim benches/extracted.toml bw --corner slow --at temp=100
+	signoff sim -j 1 benches/extracted.toml bw --corner slow --at temp=100
+
+# the model on the extracted core's block runs
+extracted-model: build
+	signoff sim -j 1 benches/extracted.toml model --corner slow --at temp=100
+
+# static transfer of the extracted core at the dnl row's 12 points
+extracted-static: build
+	signoff sim -j $(SIGNOFF_JOBS) benches/extracted.toml static --corner $(EXTRACTED_CORNERS) \
+	  --at vdd=$(EXTRACTED_VDD) --at temp=$(EXTRACTED_TEMP)
 
 model-compare: build
 	bash model/compare.sh tt
@@ -51,8 +80,6 @@ datasheet:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(MAKE) layout-png
 	$(PYTHON) doc/plots.py
-
-ci: test signoff
 
 clean:
 	rm -rf build
