@@ -43,14 +43,14 @@ ramp: build
 # configuration that fails fails the target.
 signoff: build
 	@mkdir -p build/signoff; status=0; \
-	signoff run -j $(SIGNOFF_JOBS) $(MAIN) > build/signoff/umafold.log 2>&1 & main=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) $(MAIN) > build/signoff/$(notdir $(MAIN:.toml=.log)) 2>&1 & main=$$!; \
 	for config in $(BESIDE); do \
 	  log=build/signoff/$$(basename $$config .toml).log; \
 	  signoff run -j 1 $$config > $$log 2>&1 || status=1; \
 	  cat $$log; \
 	done; \
 	wait $$main || status=1; \
-	cat build/signoff/umafold.log; \
+	cat build/signoff/$(notdir $(MAIN:.toml=.log)); \
 	echo "---- signoff/pending (open items, each with its reason) ----"; cat signoff/pending; \
 	exit $$status
 
