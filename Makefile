@@ -5,9 +5,9 @@ PYTHON  ?= python3
 ENCODER := build/encoder/encoder.spice build/encoder/encoder_cosim.vvp
 
 # sign-off configurations
-# umafold.toml holds nearly all the work, so it takes every core but one and the others run one
-# after another on that one, the extracted core first. Two cores are the least it takes, to
-# keep a 2-core machine near 90 minutes.
+# umafold.toml holds nearly all the work, so it runs on every core but one and the others run
+# one after another on the last, the extracted core first. It takes two cores at least, so that
+# a 2-core machine needs about 90 minutes by the benches' costs, not 150.
 MAIN         := signoff/umafold.toml
 BESIDE       := signoff/core.toml $(filter-out $(MAIN) signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n - 1 : 2 )))
