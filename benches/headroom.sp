@@ -68,8 +68,7 @@ let ok = 1
 let npoints = 0
 
 * pair thresholds (V): quads xp0..xp9, xpe0, xpe1, then pairs 0..4 of each folder
-* Each is compared with vd as written (le 0.064). ngspice reads 0.288 - 0.224 a hair above
-* 0.064, so at vd = +-288 mV the pairs at +-224 mV are not counted.
+* A pair exactly one pitch away counts; 0.1 mV of slack absorbs the rounding of the difference.
 compose quad_vt  values (-0.288) (-0.224) (-0.160) (-0.096) (-0.032) 0.032 0.096 0.160 0.224 0.288 (-0.320) 0.320
 compose fold0_vt values (-0.256) (-0.128) 0.000 0.128 0.256
 compose fold1_vt values (-0.224) (-0.096) 0.032 0.160 0.288
@@ -94,7 +93,7 @@ foreach vdx -0.32 -0.288 -0.256 0 0.256 0.288 0.32
   * ---- preamp quads ------------------------------------------------------------------------
   let k = 0
   foreach quad xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xp9 xpe0 xpe1
-    let active = abs($vdx - quad_vt[$&k]) le 0.064
+    let active = abs($vdx - quad_vt[$&k]) le 0.0641
     let k = k + 1
 
     * inputs xm1..xm4 where active
@@ -129,7 +128,7 @@ foreach vdx -0.32 -0.288 -0.256 0 0.256 0.288 0.32
 
     * pairs; F2's fifth pair has fixed gates and is never active
     foreach p 0 1 2 3 4
-      let active = abs($vdx - fold{$f}_vt[$p]) le 0.064
+      let active = abs($vdx - fold{$f}_vt[$p]) le 0.0641
       if $f = 2 and $p = 4
         let active = 0
       end

@@ -20,6 +20,8 @@ xdut vinp vinn vrt vrb clk
 + coarse0 coarse1 coarse2 ckd vdd 0 umafold_analog
 
 .control
+* a failed analysis stops the run, so no figure is read from an older plot
+set strict_errorhandling
 set wr_singlescale
 set wr_vecnames
 * ascending k, so that each operating point starts one LSB from the last

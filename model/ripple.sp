@@ -20,6 +20,8 @@ xpre  vinp vinn vrt vrb
 + c16p c16n c32p c32n c48p c48n vdd 0 preproc
 
 .control
+* a failed analysis stops the run, so no figure is read from an older plot
+set strict_errorhandling
 set wr_singlescale
 set wr_vecnames
 foreach q 0 1 2 3 4 5 6 7 8 9
