@@ -207,6 +207,7 @@ def fit(d, netlist, static=False, sizes=None):
     # +-0.2 V, which the mismatch terms and the noise estimate use
     a = block_transfer(os.path.join(d, "blocks_preamp.txt"), PRE_GRID, "pre", add)
     echo("pre_rout", "pre_ldrop", "pre_stail")
+    add("pre_idgm", quad_idgm(need(log, "pre_isup", where), need(log, "pre_rout", where), a))
 
     # string: taps m = 0..18 against preamps p = 0..11
     for m in range(19):
@@ -240,6 +241,16 @@ def fit(d, netlist, static=False, sizes=None):
     else:
         comparator_terms(d, sizes, add)
     return out
+
+
+def quad_idgm(isup, rout, gain):
+    """Id/gm of one input device of a quad at balance, which refers its current-factor
+    mismatch to the input. Each of the four devices carries a quarter of the supply current,
+    and each pair sees half the input, so an output leg moves by gm u / 2 through half the
+    differential output resistance: gain = gm rout / 2."""
+    if not (isup > 0 and rout > 0 and gain > 0):
+        raise MeasureError(f"preamp: no Id/gm from supply {isup}, rout {rout}, gain {gain}")
+    return (isup / 4) / (2 * gain / rout)
 
 
 def dynamics(d, add, pre_gain):

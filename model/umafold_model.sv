@@ -41,7 +41,7 @@ module umafold_model #(
 
   // ---- parameters -------------------------------------------------------------------------
   real vrt_pin, vrb_pin, tap [1:19];
-  real pre_gain, pre_width, pre_rout, pre_ldrop, pre_stail;
+  real pre_gain, pre_width, pre_rout, pre_ldrop, pre_stail, pre_idgm;
   localparam int  NPT = 321;              // preamp transfer, -0.64..+0.64 V of its input
   localparam real PU0 = -0.64;
   localparam real PDU = 0.004;
@@ -110,6 +110,7 @@ module umafold_model #(
     pre_rout = get("pre_rout");
     pre_ldrop = get("pre_ldrop");
     pre_stail = get("pre_stail");
+    pre_idgm = get("pre_idgm");
     for (int m = 0; m < 19; m++)
       for (int p = 0; p < 12; p++) ws[m][p] = get($sformatf("ws_%0d_%0d", m, p));
     fold_gain = get("fold_gain");
@@ -298,11 +299,11 @@ module umafold_model #(
       vt[t] = vrb_pin + (vrt_pin - vrb_pin) * acc / rsum - (vrb_pin + (vrt_pin - vrb_pin) * t / 20.0);
     end
     for (int p = 1; p <= 10; p++) dr[p] = vt[2 * p - 1] - vt[21 - 2 * p];
-    // preamp quad: four input devices refer 1:1 (Vth) and by Id/gm = w/2 (beta); two tails of
+    // preamp quad: four input devices refer 1:1 (Vth) and by their own Id/gm (beta); two tails of
     // d ln I / d VBN = pre_stail scale its output; two loads move its Thevenin voltage by
     // the drop across them
     for (int p = 0; p < 12; p++) begin
-      for (int d = 0; d < 4; d++) dr[p] += pre_in_vt * z() + 0.5 * pre_width * pre_in_beta * z();
+      for (int d = 0; d < 4; d++) dr[p] += pre_in_vt * z() + pre_idgm * pre_in_beta * z();
       for (int d = 0; d < 2; d++) kp[p] += 0.5 * (pre_stail * pre_tail_vt * z() + pre_tail_beta * z());
       ep[p] = pre_ldrop * pre_load_eps * (z() - z());
     end

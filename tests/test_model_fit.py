@@ -84,3 +84,17 @@ def test_variant_moves_one_gate():
     assert v[3] == body[2]
     with pytest.raises(MeasureError):
         comparator.variant(body, "xq9")
+
+
+def test_quad_idgm_known_answer():
+    # 80 uA in all, so 20 uA a device; gm = 0.4 mS and rout = 8 kOhm give a gain of 1.6, and
+    # Id/gm = 20 uA / 0.4 mS = 50 mV
+    assert fit.quad_idgm(80e-6, 8e3, 1.6) == pytest.approx(0.05, rel=1e-9)
+    # twice the gain at the same current halves Id/gm
+    assert fit.quad_idgm(80e-6, 8e3, 3.2) == pytest.approx(0.025, rel=1e-9)
+
+
+def test_quad_idgm_bad_input():
+    for args in [(0.0, 8e3, 1.6), (80e-6, -1.0, 1.6), (80e-6, 8e3, 0.0), (80e-6, 8e3, float("nan"))]:
+        with pytest.raises(MeasureError):
+            fit.quad_idgm(*args)
