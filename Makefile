@@ -18,7 +18,7 @@ EXTRACTED_VDD     ?= 1.08,1.32
 EXTRACTED_TEMP    ?= 0,100
 
 .PHONY: all build deps test ramp signoff crossings extracted extracted-model extracted-static \
-        datasheet model-compare ci clean
+        quad-mismatch datasheet model-compare ci clean
 all: build
 
 -include layout/layout.mk
@@ -72,6 +72,10 @@ extracted-model: build
 extracted-static: build
 	signoff sim -j $(SIGNOFF_JOBS) benches/extracted.toml static --corner $(EXTRACTED_CORNERS) \
 	  --at vdd=$(EXTRACTED_VDD) --at temp=$(EXTRACTED_TEMP)
+
+# one quad's offset over 300 mismatch samples, against the model's draw
+quad-mismatch: build
+	signoff sim -j $(SIGNOFF_JOBS) benches/quad_mismatch.toml quad --corner slow --at temp=0,100
 
 model-compare: build
 	bash model/compare.sh tt

@@ -1193,10 +1193,14 @@ Fine comparator devices are referred to the input by their sensitivity from the 
 (pair 1.0, latch PMOS xp 0.35, latch NMOS xl3/xl4 0.45, the rest under the search's 0.5 mV step).
 The string's and the ring's resistors and the folder cascodes draw no mismatch (the transistor
 sigma breakdown puts them with the ladder and bias in a 0.20 mV group). The current-factor term of
-a quad's input devices takes Id/gm as half the preamp's fitted tanh width (0.10-0.17 V over the
-corners), where the devices' own Id/gm is near 0.056 V (gm/Id 18, cells/preamp.spice): with the
-kit's 0.41 % of beta sigma (mostly its 2 nm of L) a quad's offset is drawn at about 1.9 mV against
-about 1.65 mV, so the model's preamp mismatch errs high.
+a quad's input devices is referred by their own Id/gm, which model/fit.py takes from the quad's
+block figures (each device carries a quarter of pre_isup, and the gain is gm pre_rout / 2): 0.047 V
+at slow, 100 C (failure 9 below).
+
+Noise: the same 40 draws at slow, 100 C (second gain chain with its wires, the model alone rerun on
+that run's parameters) read 29.37 dB with no noise, 29.31 dB with the .noise estimate and 29.13 dB
+with three times it, so the estimate moves the 10th percentile by 0.05 dB and three times it by
+0.24 dB. The figure of 0.01 dB first written here came from runs at fast without the wires.
 
 ### Figures (model bench, `signoff sim signoff/umafold.toml model --corner C`)
 
@@ -1263,6 +1267,16 @@ ladder's ripple was in the model, its reversing part read 1.02 mV rms (failure 7
    asymmetric, the slots behind different phases' delay resistors (9 and 3 kOhm) read -3.5 and
    -6.5 mV. Fix: every slot of the model's search behind the same resistance (the ring tap and
    3 kOhm).
+9. **A quad's current-factor mismatch was drawn about three times too large.** The model referred
+   it by half the quad's fitted tanh width (0.144 V at slow, 100 C), which is the right Id/gm for a
+   pair in its own input's units, but each pair of a quad sees half the input, so the width is
+   four Id/gm, and the devices sit in moderate inversion, which widens it further. The model's
+   quad offset came out 2.27 mV (second gain chain) and 2.12 mV (third) at slow, 100 C, against
+   1.82 and 1.75 mV from the transistors (`make quad-mismatch`: benches/cell_preamp.sp over 300
+   fixed-seed mismatch samples, schematic, benches/quad_mismatch.toml; 1.76 and 1.72 mV at 0 C).
+   Fix: Id/gm from the quad's supply current, output resistance and gain (0.051 and 0.047 V),
+   tested against known answers; the model's quad offset reads 1.91 and 1.80 mV. At slow, 100 C
+   the third chain's sndr_db rose from 32.73 to 33.07 dB with it.
 
 ### Examined: one comparator input device at half its width
 
