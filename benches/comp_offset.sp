@@ -4,9 +4,9 @@
 * ------------------------------------------------------------------------------------------
 .param vdd=1.2
 * common mode the preprocessor gives (the sigma command sets it), and the ring tap's
-* impedance per leg (8.5 kOhm at slow); each comparator adds its phase's delay resistor
+* impedance per leg (5.7 kOhm at slow); each comparator adds its phase's delay resistor
 .param cm=0.35
-.param rsrc=8.5k
+.param rsrc=5.7k
 
 * supply and common-mode reference (read back by the search)
 vdd   vdd    0      {vdd}
@@ -22,20 +22,20 @@ xwc   clk    0      cparasitic  c=50f
 
 * comparators
 * each with its own pair of sources (the search moves them apart), 10 fF of wire, and rsrc
-* plus the delay resistor of its phase s mod 4 per leg (9, 3, 0.2 and 3 kOhm for phases 0-3);
+* plus the delay resistor of its phase s mod 4 per leg (6, 2, 0.2 and 2 kOhm for phases 0-3);
 * separate instances, so that each draws its own mismatch
 vp0   sp0    0      {cm}
 vn0   sn0    0      {cm}
-rp0   sp0    inp0   {rsrc+9k}
-rn0   sn0    inn0   {rsrc+9k}
+rp0   sp0    inp0   {rsrc+6k}
+rn0   sn0    inn0   {rsrc+6k}
 xwp0  inp0   0      cparasitic  c=10f
 xwn0  inn0   0      cparasitic  c=10f
 x0    inp0   inn0   clk  q0   qb0   vdd  0  comparator_fine
 xlq0  q0     0      cparasitic  c=8f
 vp1   sp1    0      {cm}
 vn1   sn1    0      {cm}
-rp1   sp1    inp1   {rsrc+3k}
-rn1   sn1    inn1   {rsrc+3k}
+rp1   sp1    inp1   {rsrc+2k}
+rn1   sn1    inn1   {rsrc+2k}
 xwp1  inp1   0      cparasitic  c=10f
 xwn1  inn1   0      cparasitic  c=10f
 x1    inp1   inn1   clk  q1   qb1   vdd  0  comparator_fine
@@ -50,24 +50,24 @@ x2    inp2   inn2   clk  q2   qb2   vdd  0  comparator_fine
 xlq2  q2     0      cparasitic  c=8f
 vp3   sp3    0      {cm}
 vn3   sn3    0      {cm}
-rp3   sp3    inp3   {rsrc+3k}
-rn3   sn3    inn3   {rsrc+3k}
+rp3   sp3    inp3   {rsrc+2k}
+rn3   sn3    inn3   {rsrc+2k}
 xwp3  inp3   0      cparasitic  c=10f
 xwn3  inn3   0      cparasitic  c=10f
 x3    inp3   inn3   clk  q3   qb3   vdd  0  comparator_fine
 xlq3  q3     0      cparasitic  c=8f
 vp4   sp4    0      {cm}
 vn4   sn4    0      {cm}
-rp4   sp4    inp4   {rsrc+9k}
-rn4   sn4    inn4   {rsrc+9k}
+rp4   sp4    inp4   {rsrc+6k}
+rn4   sn4    inn4   {rsrc+6k}
 xwp4  inp4   0      cparasitic  c=10f
 xwn4  inn4   0      cparasitic  c=10f
 x4    inp4   inn4   clk  q4   qb4   vdd  0  comparator_fine
 xlq4  q4     0      cparasitic  c=8f
 vp5   sp5    0      {cm}
 vn5   sn5    0      {cm}
-rp5   sp5    inp5   {rsrc+3k}
-rn5   sn5    inn5   {rsrc+3k}
+rp5   sp5    inp5   {rsrc+2k}
+rn5   sn5    inn5   {rsrc+2k}
 xwp5  inp5   0      cparasitic  c=10f
 xwn5  inn5   0      cparasitic  c=10f
 x5    inp5   inn5   clk  q5   qb5   vdd  0  comparator_fine
@@ -82,24 +82,24 @@ x6    inp6   inn6   clk  q6   qb6   vdd  0  comparator_fine
 xlq6  q6     0      cparasitic  c=8f
 vp7   sp7    0      {cm}
 vn7   sn7    0      {cm}
-rp7   sp7    inp7   {rsrc+3k}
-rn7   sn7    inn7   {rsrc+3k}
+rp7   sp7    inp7   {rsrc+2k}
+rn7   sn7    inn7   {rsrc+2k}
 xwp7  inp7   0      cparasitic  c=10f
 xwn7  inn7   0      cparasitic  c=10f
 x7    inp7   inn7   clk  q7   qb7   vdd  0  comparator_fine
 xlq7  q7     0      cparasitic  c=8f
 vp8   sp8    0      {cm}
 vn8   sn8    0      {cm}
-rp8   sp8    inp8   {rsrc+9k}
-rn8   sn8    inn8   {rsrc+9k}
+rp8   sp8    inp8   {rsrc+6k}
+rn8   sn8    inn8   {rsrc+6k}
 xwp8  inp8   0      cparasitic  c=10f
 xwn8  inn8   0      cparasitic  c=10f
 x8    inp8   inn8   clk  q8   qb8   vdd  0  comparator_fine
 xlq8  q8     0      cparasitic  c=8f
 vp9   sp9    0      {cm}
 vn9   sn9    0      {cm}
-rp9   sp9    inp9   {rsrc+3k}
-rn9   sn9    inn9   {rsrc+3k}
+rp9   sp9    inp9   {rsrc+2k}
+rn9   sn9    inn9   {rsrc+2k}
 xwp9  inp9   0      cparasitic  c=10f
 xwn9  inn9   0      cparasitic  c=10f
 x9    inp9   inn9   clk  q9   qb9   vdd  0  comparator_fine
@@ -114,24 +114,24 @@ x10   inp10  inn10  clk  q10  qb10  vdd  0  comparator_fine
 xlq10 q10    0      cparasitic  c=8f
 vp11  sp11   0      {cm}
 vn11  sn11   0      {cm}
-rp11  sp11   inp11  {rsrc+3k}
-rn11  sn11   inn11  {rsrc+3k}
+rp11  sp11   inp11  {rsrc+2k}
+rn11  sn11   inn11  {rsrc+2k}
 xwp11 inp11  0      cparasitic  c=10f
 xwn11 inn11  0      cparasitic  c=10f
 x11   inp11  inn11  clk  q11  qb11  vdd  0  comparator_fine
 xlq11 q11    0      cparasitic  c=8f
 vp12  sp12   0      {cm}
 vn12  sn12   0      {cm}
-rp12  sp12   inp12  {rsrc+9k}
-rn12  sn12   inn12  {rsrc+9k}
+rp12  sp12   inp12  {rsrc+6k}
+rn12  sn12   inn12  {rsrc+6k}
 xwp12 inp12  0      cparasitic  c=10f
 xwn12 inn12  0      cparasitic  c=10f
 x12   inp12  inn12  clk  q12  qb12  vdd  0  comparator_fine
 xlq12 q12    0      cparasitic  c=8f
 vp13  sp13   0      {cm}
 vn13  sn13   0      {cm}
-rp13  sp13   inp13  {rsrc+3k}
-rn13  sn13   inn13  {rsrc+3k}
+rp13  sp13   inp13  {rsrc+2k}
+rn13  sn13   inn13  {rsrc+2k}
 xwp13 inp13  0      cparasitic  c=10f
 xwn13 inn13  0      cparasitic  c=10f
 x13   inp13  inn13  clk  q13  qb13  vdd  0  comparator_fine
@@ -146,8 +146,8 @@ x14   inp14  inn14  clk  q14  qb14  vdd  0  comparator_fine
 xlq14 q14    0      cparasitic  c=8f
 vp15  sp15   0      {cm}
 vn15  sn15   0      {cm}
-rp15  sp15   inp15  {rsrc+3k}
-rn15  sn15   inn15  {rsrc+3k}
+rp15  sp15   inp15  {rsrc+2k}
+rn15  sn15   inn15  {rsrc+2k}
 xwp15 inp15  0      cparasitic  c=10f
 xwn15 inn15  0      cparasitic  c=10f
 x15   inp15  inn15  clk  q15  qb15  vdd  0  comparator_fine

@@ -4,16 +4,16 @@
 * ------------------------------------------------------------------------------------------
 .param vdd=1.2
 .param vid=2m
-* source impedance per leg: the fine input at phase 0 (ring tap and its 9 kOhm delay resistor,
-* 15.7 kOhm at slow, the highest), the coarse input at the string (4.3 kOhm at slow) behind the
-* coarse tap's own delay resistor and MIM, drawn here from the kit as in the string; common
-* modes: fine 0.25-0.45 V about the 0.28-0.37 V the folded nodes give, coarse about the
+* source impedance per leg: the fine input at phase 0 (ring tap and its 6 kOhm delay resistor,
+* about 10.5 kOhm at slow, the highest), the coarse input at the string (about 6.5 kOhm at slow)
+* behind the coarse tap's own delay resistor and MIM, drawn here from the kit as in the string;
+* common modes: fine 0.25-0.47 V about the 0.32-0.44 V the folded nodes give, coarse about the
 * string's VDD - 0.17..0.23 V
-.param rring=16k
-.param rstr=4.5k
+.param rring=11k
+.param rstr=6.7k
 .param cmf1=0.25
 .param cmf2=0.35
-.param cmf3=0.45
+.param cmf3=0.47
 .param cmc1={vdd-0.3}
 .param cmc2={vdd-0.2}
 .param cmc3={vdd-0.12}
@@ -73,8 +73,8 @@ vcn   csn    0      pwl(0 {cmc1+vid/2} 4.7n {cmc1+vid/2} 4.8n {cmc1-vid/2} 9.7n 
 +                   29.8n {cmc3+vid/2})
 rcp   csp    ctp    {rstr}
 rcn   csn    ctn    {rstr}
-xdcp  ctp    cinp   0      rppd        w=0.5u  l=62.5u
-xdcn  ctn    cinn   0      rppd        w=0.5u  l=62.5u
+xdcp  ctp    cinp   0      rppd        w=0.5u  l=42u
+xdcn  ctn    cinn   0      rppd        w=0.5u  l=42u
 xmcp  cinp   0      cap_cmim    w=4.6u  l=4.6u
 xmcn  cinn   0      cap_cmim    w=4.6u  l=4.6u
 xwcp  cinp   0      cparasitic  c=10f

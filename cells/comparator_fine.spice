@@ -33,14 +33,14 @@ xenp  EN    E2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 * part further before the release, and the latch and release devices count less at the input
 * (offset 5.6 to 4.4 mV rms over eight samples at slow, 13.5 fF of input, 17 fJ more a cycle)
 xmt   TAIL  TG    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
-xm1   DIP   INP   TAIL  VDD  sg13_lv_pmos  w=9u    l=0.25u  ng=6
-xm2   DIN   INN   TAIL  VDD  sg13_lv_pmos  w=9u    l=0.25u  ng=6
+xm1   DIP   INP   TAIL  VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
+xm2   DIN   INN   TAIL  VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
 
 * neutralisation
 * each input also sees the opposite drain through a dummy of half its width (two overlaps),
 * so the pair's Miller charge reaches INP and INN alike and the kick is common mode
-xk1   DIN   INP   DIN   VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
-xk2   DIP   INN   DIP   VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
+xk1   DIN   INP   DIN   VDD  sg13_lv_pmos  w=2.25u l=0.25u  ng=3
+xk2   DIP   INN   DIP   VDD  sg13_lv_pmos  w=2.25u l=0.25u  ng=3
 
 * integrator reset
 * a few fF each to discharge in well under a clock phase

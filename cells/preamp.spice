@@ -13,13 +13,13 @@ xm4    OUTP  INN   SB    VSS  sg13_lv_nmos  w=48u  l=0.5u  ng=8
 
 * tails
 * six unit fingers 4u/1u for 60 uA; VDSAT 0.15 V leaves 150 mV under the lowest gates at ss, 0 C
-xm5    SA    VBN   VSS   VSS  sg13_lv_nmos  w=24u  l=1u    ng=6
-xm6    SB    VBN   VSS   VSS  sg13_lv_nmos  w=24u  l=1u    ng=6
+xm5    SA    VBN   VSS   VSS  sg13_lv_nmos  w=16u  l=1u    ng=4
+xm6    SB    VBN   VSS   VSS  sg13_lv_nmos  w=16u  l=1u    ng=4
 
 * loads
 * 3.2 kOhm drops 0.19 V at 60 uA, the most that the top quad's inputs allow at ff, 100 C, 1.08 V;
 * no PMOS source, since a fully steered output carries no current and would push it into triode
-xrl1   VDD   OUTP  VSS   rppd          w=1u    l=12u
-xrl2   VDD   OUTN  VSS   rppd          w=1u    l=12u
+xrl1   VDD   OUTP  VSS   rppd          w=1u    l=18u
+xrl2   VDD   OUTN  VSS   rppd          w=1u    l=18u
 
 .ends preamp

@@ -241,14 +241,14 @@ def taps(c, strings, sizes, seg_w, pitch, top_row, bot_row):
 
 
 def ring():
-    # 16 segments a side, 0.5u x 7.4u; from every node a tap to its output, longer where the
+    # 16 segments a side, 0.5u x 4.93u; from every node a tap to its output, longer where the
     # node is a folder output so that every fine signal sees one delay
     c = Cell("ring")
     p = ["F0P", "Q1P", "Q2P", "Q3P", "F1P", "Q5P", "Q6P", "Q7P", "F2P",
          "Q9P", "Q10P", "Q11P", "F3P", "Q13P", "Q14P", "Q15P", "F0N"]
     n = [name[:-1] + "N" for name in p[:-1]] + ["F0P"]
-    length, pitch = 7.4, 1.5
-    tap = {0: (0.5, 17.0), 1: (0.5, 5.5), 2: (1.0, 0.5), 3: (0.5, 5.5)}
+    length, pitch = 4.93, 1.5
+    tap = {0: (0.5, 11.33), 1: (0.5, 3.67), 2: (1.0, 0.5), 3: (0.5, 3.67)}
     sizes = {}
     for j in range(16):
         sizes[p[j]] = ("S%dP" % j,) + tap[j % 4]
@@ -271,17 +271,17 @@ def ring():
 
 
 def string():
-    # 20 segments a side: the 1u x 3.4u termination segment, the 18 string segments of
-    # 1u x 20.9u, the termination segment; a half segment from each preamp output to the
+    # 20 segments a side: the 1u x 5.1u termination segment, the 18 string segments of
+    # 1u x 31.35u, the termination segment; a half segment from each preamp output to the
     # folder that reads it; under the row the six coarse taps and their MIMs (coarse())
     c = Cell("string")
     p = ["AE0P"] + ["A%dP" % k for k in range(19)] + ["AE1P"]
     n = [name[:-1] + "N" for name in p]
-    length, pitch = 20.9, 2.0
+    length, pitch = 31.35, 2.0
     sizes = {}
     for k in range(0, 19, 2):
         for side in "PN":
-            sizes["A%d%s" % (k, side)] = ("D%d%s" % (k, side), 1.0, 10.3)
+            sizes["A%d%s" % (k, side)] = ("D%d%s" % (k, side), 1.0, 15.45)
     taps(c, (p, n), sizes, 1.0, pitch, length + 0.43 + 3 * PITCH, 0.0)
     # coarse taps leave their bottom-strapped node from the gap beside it (P left, N right)
     anchors = {}
@@ -291,7 +291,7 @@ def string():
         anchors["A%dN" % k] = 4 * m + 3.5
     for level, (net, x) in enumerate(anchors.items()):
         c.pins.append((net, x, -0.43 - (3 + level) * PITCH, STUB))
-    size = pair_string(c, p, n, 1.0, length, pitch, ends=3.4)
+    size = pair_string(c, p, n, 1.0, length, pitch, ends=5.1)
     for net, x, y, width in list(c.pins):
         if net != "VSS" and width != 0.2:
             c.label(net, x, y + (0.15 if y < 0 else -0.15))
@@ -303,13 +303,13 @@ def string():
 
 
 def coarse(c, anchors, pitch):
-    """The six coarse taps under the string: each 32 kOhm rppd folded into five series
-    segments of 0.5u x 12.5u (A node on top of the last, K node at the bottom of the first),
+    """The six coarse taps under the string: each 21 kOhm rppd folded into five series
+    segments of 0.5u x 8.4u (A node on top of the last, K node at the bottom of the first),
     one row at the string's pitch between two dummies, and under each its MIM to VSS. Each A
     node reaches its segment through a Metal2 track of its own, levels 3 to 8, and the riser
-    placed by string(). The four folds add about 280 Ohm of contact heads, 0.9 % of the
-    32 kOhm that sets the coarse delay. Returns the lowest y drawn."""
-    count, w, l = 5, 0.5, 12.5
+    placed by string(). The four folds add about 280 Ohm of contact heads, 1.3 % of the
+    21 kOhm that sets the coarse delay. Returns the lowest y drawn."""
+    count, w, l = 5, 0.5, 8.4
     mim = 4.6
     head = -0.43 - 9 * PITCH
     y0 = head - 0.43 - l
@@ -426,7 +426,7 @@ def preamp():
     # one row: tails, pair A (INP against REFP), pair B (REFN against INN), loads; each pair
     # and the tail pair crossed finger by finger
     c = Cell("preamp")
-    pair, tail, load = (6.0, 0.5, 8), (4.0, 1.0, 6), (1.0, 12.0)
+    pair, tail, load = (6.0, 0.5, 8), (4.0, 1.0, 4), (1.0, 18.0)
     x = crossed(c, "nmos", tail[0], tail[1], tail[2], "VSS", {"A": "SA", "B": "SB"},
                 {"A": "VBN", "B": "VBN"}, "VSS", 0.0) + 1.0
     x = crossed(c, "nmos", pair[0], pair[1], pair[2], "SA", {"A": "OUTN", "B": "OUTP"},
@@ -463,8 +463,8 @@ def folder():
     # one row: PMOS sources and cascodes in one well, then loads, the five input pairs, their
     # tails and the tails' degeneration; every pair and the sources crossed finger by finger
     c = Cell("folder")
-    source, cascode, load = (4.0, 1.0, 26), (4.0, 0.25, 6), (0.5, 21.3, 2)
-    pair, tail, degeneration = (9.0, 0.5, 4), (4.0, 4.0, 4), (2.0, 23.0, 2)
+    source, cascode, load = (4.0, 1.0, 40), (4.0, 0.25, 9), (0.5, 14.5, 2)
+    pair, tail, degeneration = (9.0, 0.5, 4), (4.0, 4.0, 6), (3.0, 23.0, 2)
 
     # PMOS sources (XP against XN) and cascodes, crossed A B B A
     x, first = 0.0, 0.0
