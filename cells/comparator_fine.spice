@@ -28,10 +28,10 @@ xenp  EN    E2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 * about the same rate from CM 0.25 to 0.45 V, and the pair runs at a higher gm/Id where the
 * full tail gave it 0.8 V of VSG (at 4u DIP and DIN passed the release level within 0.35 ns
 * at CM 0.25 V, before the pair had built its gain, and the decision came late);
-* pair 2.25 um2 a device (2.2 mV um / sqrt(2.25) = 1.5 mV each), L = 0.25u near the lowest Vth
-* (halo); 9u, not 6u: the wider pair also runs at a higher gm/Id on the same tail, so DIP and DIN
-* part further before the release, and the latch and release devices count less at the input
-* (offset 5.6 to 4.4 mV rms over eight samples at slow, 13.5 fF of input, 17 fJ more a cycle)
+* pair 1.125 um2 a device (2.2 mV um / sqrt(1.125) = 2.1 mV each), L = 0.25u near the lowest Vth
+* (halo); 4.5u, not 9u: the input falls from 13.6 to 7 fF, and with 10 fF of wire on each input
+* the sixteen comparators are most of the folded nodes' load; the offset rises from 3.8 to 5.2 mV
+* rms at slow, within its 5.5 mV, and the decision at CM 0.25 V from 0.85 to 0.97 ns
 xmt   TAIL  TG    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
 xm1   DIP   INP   TAIL  VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
 xm2   DIN   INN   TAIL  VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3

@@ -6,7 +6,8 @@
 + S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N VSS
 
 * P side
-* 4 kOhm a segment, 16 kOhm between folded nodes against their 11.2 kOhm loads
+* 2.7 kOhm a segment, 10.7 kOhm between folded nodes against their 7.6 kOhm loads: the ring in
+* the folded loads' ratio, so the interpolation keeps its weights
 xp0    F0P   Q1P   VSS   rppd  w=0.5u  l=4.93u
 xp1    Q1P   Q2P   VSS   rppd  w=0.5u  l=4.93u
 xp2    Q2P   Q3P   VSS   rppd  w=0.5u  l=4.93u
@@ -44,8 +45,9 @@ xn14   Q14N  Q15N  VSS   rppd  w=0.5u  l=4.93u
 xn15   Q15N  F0P   VSS   rppd  w=0.5u  l=4.93u
 
 * equalising taps
-* 9 kOhm into the folded nodes' comparators and 3 kOhm into phases 1 and 3 give every fine signal
-* the delay of phase 2 within 35 ps at slow, 100 C (bw run); phase 2 takes a 0.2 kOhm stub of the same kind
+* 6 kOhm into the folded nodes' comparators and 2 kOhm into phases 1 and 3 give every fine signal
+* the delay of phase 2, 48 ps of spread at slow, 100 C with the comparators and their wires (bw
+* run); phase 2 takes a 0.2 kOhm stub of the same kind
 xe0p   F0P   S0P    VSS   rppd  w=0.5u  l=11.33u
 xe0n   F0N   S0N    VSS   rppd  w=0.5u  l=11.33u
 xe1p   Q1P   S1P    VSS   rppd  w=0.5u  l=3.67u

@@ -8,15 +8,15 @@
 + K5P K5N K9P K9N K13P K13N VSS
 
 * termination
-* 0.95 kOhm to a quad on the reference pins at each end, set by the static run: T1 -0.22 LSB at tt and
-* within 0.3 LSB at all 12 points (a full 5.5 kOhm segment left T1 +0.6 LSB late at 100 C)
+* 1.4 kOhm to a quad on the reference pins at each end, set by the static run: T1 -0.23 LSB at tt and
+* within 0.31 LSB at all 12 points (a full segment left T1 +0.6 LSB late at 100 C)
 xte0p  AE0P  A0P   VSS   rppd  w=1u  l=5.1u
 xte0n  AE0N  A0N   VSS   rppd  w=1u  l=5.1u
 xte1p  A18P  AE1P  VSS   rppd  w=1u  l=5.1u
 xte1n  A18N  AE1N  VSS   rppd  w=1u  l=5.1u
 
 * P side
-* 5.5 kOhm a half pitch, 1.7 x the preamp load: wide enough to average, short enough for sharp folds
+* 8.2 kOhm a half pitch, 1.7 x the preamp load: wide enough to average, short enough for sharp folds
 xsp0   A0P   A1P   VSS   rppd  w=1u  l=31.35u
 xsp1   A1P   A2P   VSS   rppd  w=1u  l=31.35u
 xsp2   A2P   A3P   VSS   rppd  w=1u  l=31.35u
@@ -81,10 +81,11 @@ xd18p  A18P  D18P  VSS   rppd  w=1u  l=15.45u
 xd18n  A18N  D18N  VSS   rppd  w=1u  l=15.45u
 
 * coarse taps
-* 32 kOhm into 32 fF of MIM and the coarse comparator delay the coarse inputs by about as long as
-* the fine path from the string through X and the ring (89 ps apart at slow, 100 C), so coarse and
-* fine agree on a moving input; the first cut's 68 kOhm and 8 fF gave the same delay, but the
-* comparator's kick reached 2.7 mV through them at fast (1.6 mV now)
+* 21 kOhm into 32 fF of MIM and the coarse comparator delay the coarse inputs by about as long as
+* the fine path from the string through X and the ring (3 ps apart at slow, 100 C), so coarse and
+* fine agree on a moving input; a smaller MIM behind more resistance gave the same delay, but the
+* comparator's kick reached 2.7 mV through 68 kOhm and 8 fF at fast (1.4 mV now); less resistance
+* loads the string midpoints that F0 reads and spreads the fine delays (59 ps at 18.5 kOhm)
 xk5p   A5P   K5P   VSS   rppd      w=0.5u  l=42u
 xk5n   A5N   K5N   VSS   rppd      w=0.5u  l=42u
 xk9p   A9P   K9P   VSS   rppd      w=0.5u  l=42u
