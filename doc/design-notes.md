@@ -54,7 +54,7 @@ Figures of the first circuit (schematic, `signoff sim signoff/umafold.toml stati
 span_mv 479-489, min_slope 1.74-3.34 V/V. The gain to the comparators (about 2-3) is below the plan's
 5, which is why the comparators' offsets weigh so much in tl_sigma (below).
 
-### Second gain chain (the cells as they now stand)
+### Second gain chain
 
 The second plan's chain replaced the degenerated preamps, the folders' loads to VDD and the ring as
 first built. Items 7-13 are its design failures; items 1-6 above are the first circuit's.
@@ -145,6 +145,91 @@ static and headroom decks with the kit's mos, res and cap libraries chosen by ha
 They hold dnl and missing codes; inl_rms_mv 0.73 at ss with bcs passives, 100 C, and the headroom
 misses at both hot crossings, are kept as listed cases (not rows).
 
+### Third gain chain (the cells as they now stand)
+
+The third plan raised the pole after the folders, which sets the model's SNDR at slow, 100 C, by
+taking capacitance off the fine comparators' inputs and moving current from the preamps to the
+folders. Every resistance after the folder pairs fell with the folders' current, and every
+resistance of the preamps and the string rose as their current fell, so the drops, the gains and
+the averaging stay as they were. The changes are these.
+
+| block | second chain | third chain | why |
+|---|---|---|---|
+| fine comparator pair, dummies | 9u, 4.5u (L = 0.25u) | 4.5u, 2.25u | input 13.6 to 7.0 fF a leg |
+| preamp tails | 60 uA (6 unit fingers) | 40 uA (4) | current given to the folders |
+| preamp loads, string half pitch, end segment, delayed taps | 3.2, 5.5, 0.95, 2.7 kOhm | 4.8, 8.2, 1.4, 4.0 kOhm | same drop, gain and averaging at two thirds of the current |
+| folder tails, degeneration | 40 uA (4 fingers), 3 kOhm | 60 uA (6), 2 kOhm | the current that sets the post-fold pole |
+| folder PMOS sources | 130 uA (26 fingers) | 200 uA (40) | 2.5 tails plus the cascode's 50 uA, same VDSAT |
+| folder cascodes | 24u/0.25u | 36u/0.25u | X pole at the cascode's higher current (item 16) |
+| folded loads | 11.2 kOhm | 7.6 kOhm | the gain to the weakest phase kept near 3.9 (item 19) |
+| ring segments, equalising resistors | 4.0, 9 and 3 kOhm | 2.7, 6 and 2 kOhm | the ring in the loads' ratio, delays re-balanced |
+| coarse taps | 32 kOhm, 32 fF | 21 kOhm, 32 fF | coarse delay back on the fine mean (item 17) |
+
+The result at slow, 1.08 V, 100 C with 10 fF of wire on every comparator input (schematic,
+`signoff sim signoff/umafold.toml bw --corner slow --at temp=100`, and the model bench there):
+
+| figure | second chain | third chain |
+|---|---|---|
+| post-fold pole, the model's tau_fold | 1.62 ns (98 MHz) | 0.77 ns (207 MHz) |
+| pole from the string midpoint B9 to the folded node F0, to ring tap S2 | 116, 115 MHz | 192, 195 MHz |
+| pre-fold pole, the model's tau_pre (string tap B9, bw's f3db_preamp_mhz) | 1.03 ns (152.5 MHz) | 1.74 ns (90.4 MHz) |
+| f3db_mhz (the specification's bw_folded, out of reach) | 79.6 | 78.7 |
+| delay_spread_ps, delay_fine_ps, delay_coarse_ps | 46.3, 2644, 2365 | 47.9, 2510, 2513 |
+| gain from vd to the weakest ring phase S2 (section "Gain-bandwidth table") | 3.92 | 3.88 |
+| model sndr_db, 10th percentile of 40 (median) | 29.31 (30.75) | 32.31 (33.48) |
+| power at tt (power bench) | 4.51 mW | 4.63 mW |
+
+The pole ahead of the folders fell to 90 MHz, so the bandwidth from the pins is about what it
+was. That pole only delays the input before the fold, and the model's SNDR does not move with it
+(doc/attempts/sndr.md); the pole after the folders filters the folded waveform and sets the SNDR.
+
+15. **The model's block deck lost a figure at tt and at fast, 0 C.** `signoff sim signoff/umafold.toml
+   model --corner tt` stopped with "blocks.log: no figure 'wr 0 0'". Each operating point of
+   model/blocks.sp with the new folder needs dynamic gmin stepping (44 notes at fast, 0 C against 6
+   with the second chain's folder; a folder with 26 source fingers gives none), and ngspice's notes
+   on stderr land inside the echoed line `wr 0 0 = 0.502983`, since the run's log takes both
+   streams. The figures are right: a copy whose benches/deck.sh sends stderr to a file of its own
+   reads model_agreement 0.0064 LSB at tt and the SNDR below. Fix: the block deck's log must keep
+   stderr apart (or the echoes be written to a file); not done in these cells, whose operating
+   point converges.
+16. **A short cascode moved X across the corners.** Cascodes of 36u/0.13u raised the pole from B9 to
+   the folded node from 190 to 195 MHz at slow, 100 C, but the ff, 100 C headroom fell to -26 and
+   -44 mV at the folder pairs (1.08 and 1.32 V) against 9 and -4 mV at 0.25u, and the cascodes
+   themselves to -21 mV. Cause: the 0.13u PMOS threshold moves more with the corner, so VBC + VSG
+   spreads X further between ss, 0 C and ff, 100 C. Fix: L = 0.25u, 36u wide.
+17. **Less coarse-tap resistance spread the fine delays.** With the string at 1.5 times its
+   resistance the coarse path ran 266 ps behind the fine mean at 32 kOhm. 18.5 kOhm brought it to
+   14 ps early but its MIMs then loaded the string midpoints that F0 reads (B5, B9, B13), so the
+   fine signals of F0 lagged and delay_spread_ps read 59.4. Fix: 21 kOhm, 3 ps apart and 47.9 ps
+   of spread.
+18. **INL at ff, 100 C, 1.08 V rose from 0.64 to 0.81 mV.** The preamp inputs keep their 48u/0.5u at
+   20 uA, so their VGS falls by about 18 mV and their sources rise; the top and bottom quads' inputs
+   are 40 mV into triode one pitch off their thresholds (headroom run, -25 mV before), and T1 moves
+   from +0.16 to +0.22 LSB. Three attempts are in doc/attempts/inl_systematic.md and
+   doc/attempts/headroom.md; the row stays open.
+19. **Scaling the folded loads with the current lost gain.** At 60 uA on the same 36u/0.5u the folder
+   pairs sit less deep in weak inversion, so their gm rises less than their current. Loads of
+   11.2/1.5 = 7.5 kOhm (l = 14.2u) gave 3.83 to the weakest phase against 3.92 (cascodes 36u).
+   Fix: 7.6 kOhm (l = 14.5u), 3.88.
+20. **The model's comparator search behind the old phase resistor.** model/comparator.py puts
+   every slot of its search behind rsrc plus 3 kOhm, the second chain's resistor at phases 1 and
+   3; benches/comp_offset.sp now gives those phases 2 kOhm and rsrc 5.7 kOhm, so the model's
+   sensitivities are read behind 8.7 kOhm where phases 1 and 3 see 7.7 kOhm. Not changed here:
+   the search belongs to the model.
+
+Figures of the third gain chain (schematic, `signoff sim signoff/umafold.toml static --corner C --at
+vdd=1.08,1.32 --at temp=0,100`), in the same order as the table above.
+
+| corner | dnl_lsb | missing | inl_rms_mv | t1_err_lsb | min_slope V/V | fold_width_lsb | fine_cm_v |
+|---|---|---|---|---|---|---|---|
+| tt | 0.111, 0.112, 0.118, 0.107 | 0 | 0.49, 0.52, 0.58, 0.38 | -0.26, -0.27, +0.10, +0.01 | 6.8, 7.9, 4.0, 5.0 | 4.87, 4.83, 5.12, 5.12 | 0.36-0.41 |
+| slow | 0.115, 0.115, 0.115, 0.107 | 0 | 0.51, 0.53, 0.52, 0.38 | -0.29, -0.30, +0.05, -0.03 | 6.2, 7.3, 3.9, 4.7 | 4.83, 4.79, 5.12, 5.13 | 0.33-0.38 |
+| fast | 0.110, 0.109, 0.126, 0.108 | 0 | 0.49, 0.51, 0.81, 0.38 | -0.23, -0.24, +0.22, +0.04 | 7.4, 8.5, 4.2, 5.2 | 4.90, 4.85, 5.10, 5.12 | 0.40-0.44 |
+
+At tt (1.2 V, 25 C): dnl_lsb 0.103, inl_rms_mv 0.45, t1_err_lsb -0.23 (t63 +0.23), span_mv 499.7,
+fold_width_lsb 5.00, fine_cm_v 0.376. The fine common mode rose by about 0.05 V with the cascodes'
+larger share of the source current, so the comparator bench now reaches 0.47 V.
+
 ## Comparator and clock buffer
 Cells: cells/comparator_fine.spice (16 fine comparators: PMOS-input double-tail latch, for the
 folded nodes' common mode), cells/comparator_coarse.spice (3 coarse comparators: NMOS-input
@@ -203,14 +288,14 @@ not kept, so no picture of them is committed.
 
 Fine comparator (double-tail, PMOS input). A first cut as a PMOS-input StrongARM decided in
 1.4-1.9 ns at slow (design failure 5). The double-tail latch separates integration from
-regeneration: the input pair (9u x 0.25u each, 2.25 um2) charges DIP and DIN from VSS through a
+regeneration: the input pair (4.5u x 0.25u each, 1.125 um2) charges DIP and DIN from VSS through a
 narrow tail (2u), which limits the current at low common mode, so that DIP and DIN rise at about
 the same rate from CM 0.25 to 0.45 V and the pair keeps a higher gm/Id there. PMOS release
 devices (2u x 0.13u) hold OP and ON high until DIP or DIN passes VDD - |Vtp|, and a latch (nmos
 2u x 0.5u) with its own NMOS tail (1u), enabled through three inverters about 0.1 ns after the
 input stage, then
 resolves OP and ON. The input pair's drains never see the latch swing, so the differential kick
-is only the integrating nodes' Miller charge, which the dummies (4.5u x 0.25u, source and drain on
+is only the integrating nodes' Miller charge, which the dummies (2.25u x 0.25u, source and drain on
 the opposite node) return to both inputs alike. The release devices and the latch tail are
 balanced so that the latch neither regenerates on its own offset before the input stage has
 built its gain (design failure 6) nor waits with OP and ON sagged together (design failure 13).
@@ -230,6 +315,25 @@ Q and QB stay valid through the reset phase (the keeper holds them while all fou
 are off), so the encoder still captures on CLK falling.
 
 ### Figures (schematic)
+
+The cells as they now stand (third gain chain: the pair at 4.5u and the dummies at 2.25u, so that
+the sixteen inputs load the folded nodes less) read, by `signoff sim signoff/umafold.toml comparator
+--corner C` with the preprocessor's new source impedances (fine 11 kOhm, coarse 6.7 kOhm and the
+coarse tap's 21 kOhm and 32 fF) and fine common modes 0.25 / 0.35 / 0.47 V, the figures below.
+
+| figure | slow | tt | fast |
+|---|---|---|---|
+| decision, fine / coarse | 0.966 / 0.846 ns | 0.626 / 0.471 ns | 0.507 / 0.341 ns |
+| wrong decisions | 0 | 0 | 0 |
+| input capacitance, fine: tracking / after the decision | 6.95 / 6.78 fF | 7.00 / 6.99 fF | 7.04 / 7.04 fF |
+| input capacitance, coarse (tracking) | 6.77 fF | 6.86 fF | 6.90 fF |
+| differential kick, fine / coarse | 0.40 / 1.16 mV | 1.01 / 1.25 mV | 0.99 / 1.39 mV |
+| common-mode kick, fine | 88 mV | 272 mV | 367 mV |
+| energy a cycle, fine / coarse (Q toggling) | 126 / 90 fJ | 177 / 119 fJ | 261 / 161 fJ |
+
+The fine offset at slow, 0 C (the sigma bench's comparator search, 8 samples, 16 comparators each
+at its sample's fine_cm_v, through the ring's impedance and each phase's delay resistor) reads 4.20
+to 6.34 mV rms, 5.19 mV mean, against the third plan's 5.5 mV (3.83 mV with the 9u pair).
 
 The table below was read before the offset attempts (doc/attempts/comparator_offset.md), which
 widened the input pair to 9u and the latch nmos to 2u. The cells as they now stand read, by the
@@ -392,6 +496,10 @@ the real impedances, so tl_sigma carries it.
 16. A later latch enable (the middle inverter at L = 0.5u) cost 7 fJ instead of saving the
    crowbar current. Cause (probable): its slow edge draws through-current in the next inverter.
    Fix: kept at L = 0.3u.
+17. The half-width pair decides later. At 4.5u the fine decision at slow, CM 0.25 V went from 0.85
+   to 0.97 ns (limit 1 ns), and at tt from 0.56 to 0.63 ns. Cause (probable): on the same 2u tail
+   the smaller pair gives less transconductance, so DIP and DIN part more slowly before the
+   release. Fix: none; the row holds with 3 % to spare at slow.
 
 ### Open
 
@@ -552,6 +660,22 @@ All 57 pass (`python3 -m pytest tests/test_measure.py`, Python 3.11, numpy 2.4).
   static table and the comparator offsets and prints tl_sigma_mv with the two terms apart.
 
 ## Headroom at the 12 static combinations (review R8)
+### Third gain chain
+
+The same bench and command on the cells as they now stand, smallest margin in mV and the device
+kind that sets it:
+
+| corner | 1.08 V, 0 C | 1.32 V, 0 C | 1.08 V, 100 C | 1.32 V, 100 C |
+|---|---|---|---|---|
+| tt | 30 (PMOS source) | 53 (PMOS source) | 4 (PMOS source) | 25 (PMOS source) |
+| slow | 23 (PMOS source) | 45 (PMOS source) | -2 (PMOS source) | 18 (PMOS source) |
+| fast | 35 (PMOS source) | 59 (PMOS source) | -40 (preamp input) | -4 (folder pair) |
+
+The row is missed, with 50 mV at 2 of the 12 points as before. The preamp inputs lost 15 mV at
+fast, 100 C, 1.08 V, since at two thirds of the current on the same area their VGS is lower; the
+folder's window between the pairs (fast, 100 C) and the PMOS sources (slow, 100 C) is as narrow as
+before. The analysis and three attempts are in doc/attempts/headroom.md.
+
 ### Second gain chain
 
 benches/headroom.sp now lists the second chain's devices: per quad the four inputs and two tails, per
@@ -696,6 +820,33 @@ specification). Whether R8 should judge only the devices carrying signal at each
   schematic (`--schematic`), or its device lists rewritten from the extracted netlist.
 
 ## Gain-bandwidth table (review R6)
+### Third gain chain
+
+A scratch copy of benches/gbw.sp on the analog level (the real comparators in reset and 10 fF of
+wire on each of their inputs, as benches/bw.sp loads the ring) read each node at its own crossing,
+schematic, `signoff sim` at each corner. The preamp output, the string midpoint and the coarse
+input are taken from vd at the pins; the cascode source X of F0, the folded node F0 and the ring
+taps from the string midpoint B9, which F0's pair at k = 32 reads, so that the table gives the
+pole after the folders alone. Gain (V/V) and -3 dB point (MHz):
+
+| node | slow, 1.08 V, 100 C | slow, 1.08 V, 0 C | tt, 1.2 V, 25 C | fast, 1.32 V, 100 C |
+|---|---|---|---|---|
+| preamp output A10, from vd | 1.69, 122 | 2.10, 125 | 2.11, 129 | 1.89, 131 |
+| string midpoint B9, from vd | 1.67, 90 | 2.06, 93 | 2.07, 99 | 1.87, 102 |
+| coarse input C32, from vd | 1.67, 65 | 2.05, 67 | 2.07, 74 | 1.87, 81 |
+| cascode source X of F0, from B9 | 0.59, 350 | 0.75, 432 | 0.77, 466 | 0.66, 378 |
+| folded node F0, from B9 | 2.49, 192 | 3.36, 218 | 3.56, 242 | 2.98, 233 |
+| ring tap S1, from B9 | 2.36, 192 | 3.15, 216 | 3.36, 241 | 2.82, 233 |
+| ring tap S2, from B9 | 2.32, 195 | 3.09, 217 | 3.30, 242 | 2.78, 234 |
+| gain from vd to S2 (B9 x S2) | 3.88 | 6.36 | 6.85 | 5.19 |
+
+The second chain, read the same way at slow, 100 C: preamp 1.59 and 200 MHz, B9 1.58 and 153 MHz,
+C32 61 MHz, X 0.69 and 290 MHz, F0 2.67 and 116 MHz, S1 2.53 and 114 MHz, S2 2.48 and 115 MHz, so
+3.92 from vd to S2. The pole after the folders rose 1.66 times at slow, 100 C; the model's
+tau_fold, which it fits from the fine signals' mean bandwidth and the string's pole, fell 2.1
+times (1.62 to 0.77 ns). The gain to the weakest phase is 1 % below the second chain's at slow,
+100 C and 1 % above it at slow, 0 C.
+
 ### Second gain chain
 
 benches/gbw.sp at each node's own crossing, H from the pins, 18 fF of cparasitic for each comparator
@@ -834,6 +985,82 @@ would remove most of its 28 fF of drains, but the headroom run shows that there 
 today. None of these was tried here. Any sizing that could close it has to start from this table:
 the plan's "gain 3 at 1 GHz" on a preamp node of about 110 fF needs Gm = 3 x 2 pi x 1 GHz x 110 fF =
 2.1 mS, which is 7x the 0.30 mS the quad gives now.
+
+## Third gain chain: sums
+
+The sums of the cells as they now stand. Node voltages are from operating points of
+cells/preproc.spice with the benches' source network (a scratch deck beside benches/headroom.sp,
+`signoff sim` at the named point, schematic leaves with the ladder and bias extracted), margins
+(VDS - VDSAT of the PSP device) from benches/headroom.sp at the same points, gains and poles from
+the gain-bandwidth table above. Slow is ss with wcs passives, fast ff with bcs passives.
+
+### 1. Stack from VSS to VDD
+
+The chain and its hand inequalities are those of the second chain (section "Second gain chain:
+sums"); what moved is the preamps' VGS (20 uA a device on the same 48u/0.5u, about 18 mV lower)
+and the folder's X (the cascodes carry 50 uA at balance, 36u wide). Node voltages in V, margins in
+mV, at vd = -320, 0 and +320 mV.
+
+Fast, 100 C, 1.08 V (3.59 mA from VDD):
+
+| node or margin | vd = -320 mV | 0 | +320 |
+|---|---|---|---|
+| preamp outputs, k = 60 (P, N) | 0.610, 1.068 | 0.678, 1.000 | 0.916, 0.764 |
+| string midpoint B9 (P) | 0.654 | 0.839 | 1.025 |
+| F0 tail of the pair at k = 32 | 0.688 | 0.582 | 0.688 |
+| X of F0 (P, N) | 0.771, 0.834 | 0.807, 0.807 | 0.834, 0.771 |
+| cascode gate VBC | 0.381 | 0.381 | 0.381 |
+| folded node F0 (P, N) | 0.295, 0.576 | 0.440, 0.440 | 0.576, 0.295 |
+| folded node F1 (P, N) | 0.255, 0.615 | 0.374, 0.506 | 0.476, 0.397 |
+| ring tap S2 (P, N) | 0.275, 0.596 | 0.407, 0.473 | 0.526, 0.346 |
+| smallest margin over the five points: preamp inputs, pairs, sources, cascodes, tails | -40, 9, 8, 31, 112 | | |
+
+Slow, 0 C, 1.08 V (2.37 mA from VDD):
+
+| node or margin | vd = -320 mV | 0 | +320 |
+|---|---|---|---|
+| preamp outputs, k = 60 (P, N) | 0.688, 1.080 | 0.721, 1.058 | 0.985, 0.799 |
+| string midpoint B9 (P) | 0.703 | 0.892 | 1.074 |
+| F0 tail of the pair at k = 32 | 0.637 | 0.508 | 0.637 |
+| X of F0 (P, N) | 0.822, 0.888 | 0.862, 0.862 | 0.888, 0.822 |
+| cascode gate VBC | 0.324 | 0.324 | 0.324 |
+| folded node F0 (P, N) | 0.178, 0.474 | 0.328, 0.328 | 0.474, 0.178 |
+| folded node F1 (P, N) | 0.161, 0.490 | 0.230, 0.427 | 0.389, 0.263 |
+| ring tap S2 (P, N) | 0.169, 0.482 | 0.279, 0.378 | 0.432, 0.220 |
+| smallest margin over the five points: preamp inputs, pairs, sources, cascodes, tails | 173, 170, 23, 259, 167 | | |
+
+Against the second chain, X sits 6 mV higher at fast, 100 C and 4 mV higher at slow, 0 C, and
+the folded nodes 35-46 mV higher at balance (the cascodes' 50 uA into 7.6 kOhm against 30 uA into
+11.2 kOhm); the heavy side reaches 0.58-0.62 V at fast, 100 C, where the cascodes keep 31 mV. The
+headroom row's figures at all 12 points and its attempts are in doc/attempts/headroom.md.
+
+### 2. Gain, pole, offset and current of every node
+
+Gain and pole at slow, 100 C (gain-bandwidth table), offset at slow, 0 C (the sigma bench's
+breakdown, means of its first four samples; section "Transition-level sigma"), currents by design
+at the bias cell's 10 uA.
+
+| group | current | gain (slow, 100 C) | pole (slow, 100 C) | offset share at slow, 0 C |
+|---|---|---|---|---|
+| preamp quads (12), 48u/0.5u inputs | 40 uA a pair, 0.96 mA in all | 1.69 at A10, 1.67 at B9 | 122 MHz at A10, 90 MHz at B9 (4.8 kOhm loads, 8.2 kOhm string) | 0.87 mV (preamps) |
+| folder pairs (20), 36u/0.5u | 30 uA a device | 0.59 from B9 to X (current into the cascode's 1/gm) | X 350 MHz | 0.42 mV |
+| folder tails (20) and PMOS sources (8) | 60 and 200 uA | - | - | 0.29 mV |
+| cascodes (8), 36u/0.25u | 50 uA at the crossing, 20-80 uA at the fold peaks | 1 (current) | X, above | negligible |
+| folded nodes, 7.6 kOhm, and ring (2.7 kOhm segments) | - | 2.49 from B9 to F0, 2.32-2.36 to S1 and S2 | 192-195 MHz | with the ladder, string and bias: 0.24 mV |
+| fine comparators (16) | another block | - | 7 fF and 10 fF of wire a leg | comparator term 0.80 mV (offset 5.19 mV over the gain) |
+| systematic INL | - | - | - | 0.51 mV |
+
+By design the folders draw 1.60 mA from VDD (1.04 mA before) and the preamps 0.96 mA (1.44 mA);
+the analog level reads 2.59 mA at slow, 100 C (2.51 mA before). At tt the power bench reads 4.63 mW (4.51 mW before); the analog level draws
+3.08 mA from VDD at tt with the comparators in reset. tl_sigma over the sigma bench's first 8
+samples at slow is 1.35 mV (1.24 mV for 40 before), of which the comparators' term is 0.80 mV
+against about 0.6 mV with the 9u pair.
+
+The pole after the folders: each folded node carries its own comparator behind 6 kOhm and a
+quarter of the ring's twelve tap comparators, 68 fF of comparator input and wire against 94 fF
+before, besides its own wire and the cascode's drain, through two thirds of the resistance. Taken
+as two real poles with X (350 MHz, 290 MHz before), the folded node alone comes to about 229 MHz
+against 127 MHz, and the pair reads 192 MHz from B9, against 116 MHz.
 
 ## Second gain chain: sums
 
@@ -1315,11 +1542,11 @@ The table below gives each cell's contents and matching, and its area as signoff
 | Cell | Contents | Matching | Area (um2) |
 |---|---|---|---|
 | ladder | 20 rppd segments 1u x 2.2u | one row of unit segments, a dummy at each end, taps strapped head to head in Metal1 | 259 |
-| string | 2 x 18 segments, 4 terminations, 20 delay taps, 6 coarse taps 0.5u x 62.5u, 6 MIM 4.6u x 4.6u | P and N segments alternate in one row, so each P node sits beside its N node; a dummy at each end. Under the row, each coarse tap folded into five series segments of 12.5u, all 30 in one row at the string's pitch between two dummies, P and N of a tap side by side, its MIM (top plate to the K port, bottom plate to VSS) under it | 5562 |
-| ring | 2 x 16 segments 0.5u x 7.4u, 32 output taps | as the string; the loop closes on two Metal2 tracks under the row (the twist) | 2113 |
+| string | 2 x 18 segments 1u x 31.35u, 4 terminations, 20 delay taps, 6 coarse taps 0.5u x 42u, 6 MIM 4.6u x 4.6u | P and N segments alternate in one row, so each P node sits beside its N node; a dummy at each end. Under the row, each coarse tap folded into five series segments of 8.4u, all 30 in one row at the string's pitch between two dummies, P and N of a tap side by side, its MIM (top plate to the K port, bottom plate to VSS) under it | 6540 |
+| ring | 2 x 16 segments 0.5u x 4.93u, 32 output taps | as the string; the loop closes on two Metal2 tracks under the row (the twist) | 1594 |
 | bias | 3 rppd, 4 NMOS, 3 PMOS | resistors as equal series segments; the PMOS diode and its copy crossed A B B A in one diffusion; NMOS mirror devices at one pitch between dummies | 1592 |
-| preamp | 4 input devices, 2 tails, 2 loads | each pair and the tail pair crossed finger by finger (A B B A A B B A ...), a dummy finger at each end | 1213 |
-| folder | 10 input devices, 5 tails, 5 degeneration resistors, PMOS sources, cascodes, 2 loads | each pair and the PMOS sources crossed finger by finger, dummies at the ends of each group | 6980 |
+| preamp | 4 input devices, 2 tails, 2 loads | each pair and the tail pair crossed finger by finger (A B B A A B B A ...), a dummy finger at each end | 1492 |
+| folder | 10 input devices, 5 tails, 5 degeneration resistors, PMOS sources, cascodes, 2 loads | each pair and the PMOS sources crossed finger by finger, dummies at the ends of each group | 9385 |
 
 ### Sign-off of each cell
 
@@ -1332,11 +1559,11 @@ of each configuration on the final schematics, and every one ended SIGNOFF PASS.
 | Cell | Row | Worst of tt, slow, fast | DRC | LVS | Run |
 |---|---|---|---|---|---|
 | ladder | tap_error, at most 0.1 mV | 0.009 mV | clean | match | 23 s, with the planted fault |
-| string | midpoints, at most 0.1 mV | 0.019 mV | clean | match | 17 s |
-| ring | interpolation, at most 0.1 mV | 0.014 mV | clean | match | 19 s |
+| string | midpoints, at most 0.1 mV | 0.018 mV | clean | match | 17 s |
+| ring | interpolation, at most 0.1 mV | 0.020 mV | clean | match | 19 s |
 | bias | reference_current, 8 to 13.5 uA | 8.94 uA (slow) to 12.59 uA (fast) | clean | match | 18 s |
-| preamp | threshold, within 0.3 mV | 0.0013 mV | clean | match | 19 s |
-| folder | threshold, within 0.3 mV | 0.022 mV | clean | match | 20 s, with the planted fault |
+| preamp | threshold, within 0.3 mV | 0.0009 mV | clean | match | 20 s |
+| folder | threshold, within 0.3 mV | 0.033 mV | clean | match | 38 s, with the planted fault |
 
 ### Extracted leaves in the whole-circuit benches
 
@@ -1402,9 +1629,9 @@ strap that the script gives only to the end dummies. It is a [[fault]] of the la
 configuration (build `make -f layout/layout.mk gds`, fails lvs), and the run reports it caught.
 
 tests/faults/folder_tail_fingers.patch writes the folder's third tail mirror (xt2) in
-cells/folder.spice with three unit fingers (w=12u ng=3) where the layout draws four. It is a
+cells/folder.spice with five unit fingers (w=20u ng=5) where the layout draws six. It is a
 [[fault]] of the folder's configuration (no build, fails lvs), and the run reports it caught: LVS
-names xt2 as W=12 L=4 in the schematic and W=16 L=4 in the layout.
+names xt2 as W=20 L=4 in the schematic and W=24 L=4 in the layout.
 
 tests/faults/preamp_ref_taps.patch gives quad 3 (k = 20) in cells/preamp_array.spice the
 reference taps of its neighbour above (T9 and T11 for T7 and T13). It is a [[fault]] of the
