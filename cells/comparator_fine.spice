@@ -30,7 +30,7 @@ xenp  EN    E2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 * at CM 0.25 V, before the pair had built its gain, and the decision came late);
 * pair 1.125 um2 a device (2.2 mV um / sqrt(1.125) = 2.1 mV each), L = 0.25u near the lowest Vth
 * (halo); 4.5u, not 9u: the input falls from 13.6 to 7 fF, and with 10 fF of wire on each input
-* the sixteen comparators are most of the folded nodes' load; the offset rises from 3.8 to 5.2 mV
+* the sixteen comparators are most of the folded nodes' load; the offset rises from 3.8 to 4.5 mV
 * rms at slow, within its 5.5 mV, and the decision at CM 0.25 V from 0.85 to 0.97 ns
 xmt   TAIL  TG    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
 xm1   DIP   INP   TAIL  VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3

@@ -165,8 +165,9 @@ the averaging stay as they were. The changes are these.
 | ring segments, equalising resistors | 4.0, 9 and 3 kOhm | 2.7, 6 and 2 kOhm | the ring in the loads' ratio, delays re-balanced |
 | coarse taps | 32 kOhm, 32 fF | 21 kOhm, 32 fF | coarse delay back on the fine mean (item 17) |
 
-The result at slow, 1.08 V, 100 C with 10 fF of wire on every comparator input (schematic,
-`signoff sim signoff/umafold.toml bw --corner slow --at temp=100`, and the model bench there):
+The result, at slow, 1.08 V, 100 C with 10 fF of wire on every comparator input unless the row
+says otherwise (schematic, `signoff sim signoff/umafold.toml bw --corner slow --at temp=100`, the
+model bench there, the sigma bench at slow over 40 samples and the power bench at tt):
 
 | figure | second chain | third chain |
 |---|---|---|
@@ -178,6 +179,8 @@ The result at slow, 1.08 V, 100 C with 10 fF of wire on every comparator input (
 | gain from vd to the weakest ring phase S2 (section "Gain-bandwidth table") | 3.92 | 3.88 |
 | model sndr_db, 10th percentile of 40 (median) | 29.31 (30.75) | 32.31 (33.48) |
 | power at tt (power bench) | 4.51 mW | 4.63 mW |
+| tl_sigma at slow, 0 C, mean of 40 samples | 1.24 mV | 1.33 mV |
+| fine comparator offset at slow, 0 C, mean of the 40 samples' rms | 3.83 mV | 4.47 mV |
 
 The pole ahead of the folders fell to 90 MHz, so the bandwidth from the pins is about what it
 was. That pole only delays the input before the fold, and the model's SNDR does not move with it
@@ -186,16 +189,16 @@ was. That pole only delays the input before the fold, and the model's SNDR does 
 15. **The model's block deck lost a figure at tt and at fast, 0 C.** `signoff sim signoff/umafold.toml
    model --corner tt` stopped with "blocks.log: no figure 'wr 0 0'". Each operating point of
    model/blocks.sp with the new folder needs dynamic gmin stepping (44 notes at fast, 0 C against 6
-   with the second chain's folder; a folder with 26 source fingers gives none), and ngspice's notes
+   with the second chain's cells; the new folder with 26 source fingers gives none), and ngspice's notes
    on stderr land inside the echoed line `wr 0 0 = 0.502983`, since the run's log takes both
    streams. The figures are right: a copy whose benches/deck.sh sends stderr to a file of its own
    reads model_agreement 0.0064 LSB at tt and the SNDR below. Fix: the block deck's log must keep
    stderr apart (or the echoes be written to a file); not done in these cells, whose operating
    point converges.
 16. **A short cascode moved X across the corners.** Cascodes of 36u/0.13u raised the pole from B9 to
-   the folded node from 190 to 195 MHz at slow, 100 C, but the ff, 100 C headroom fell to -26 and
+   the folded node from 190 MHz (36u/0.25u) to 195 MHz at slow, 100 C, but the ff, 100 C headroom fell to -26 and
    -44 mV at the folder pairs (1.08 and 1.32 V) against 9 and -4 mV at 0.25u, and the cascodes
-   themselves to -21 mV. Cause: the 0.13u PMOS threshold moves more with the corner, so VBC + VSG
+   themselves to -21 mV. Cause (probable): the 0.13u PMOS threshold moves more with the corner, so VBC + VSG
    spreads X further between ss, 0 C and ff, 100 C. Fix: L = 0.25u, 36u wide.
 17. **Less coarse-tap resistance spread the fine delays.** With the string at 1.5 times its
    resistance the coarse path ran 266 ps behind the fine mean at 32 kOhm. 18.5 kOhm brought it to
@@ -229,6 +232,10 @@ vdd=1.08,1.32 --at temp=0,100`), in the same order as the table above.
 At tt (1.2 V, 25 C): dnl_lsb 0.103, inl_rms_mv 0.45, t1_err_lsb -0.23 (t63 +0.23), span_mv 499.7,
 fold_width_lsb 5.00, fine_cm_v 0.376. The fine common mode rose by about 0.05 V with the cascodes'
 larger share of the source current, so the comparator bench now reaches 0.47 V.
+
+The whole circuit converts the ramp at fast (`signoff sim signoff/umafold.toml ramp --corner fast`,
+schematic, encoder co-simulated): codes_hit 64, code_decreases 0, code_errors 0, hist_dnl_lsb 0.27.
+The ramp was not run at tt and slow with these cells.
 
 ## Comparator and clock buffer
 Cells: cells/comparator_fine.spice (16 fine comparators: PMOS-input double-tail latch, for the
@@ -331,9 +338,10 @@ coarse tap's 21 kOhm and 32 fF) and fine common modes 0.25 / 0.35 / 0.47 V, the 
 | common-mode kick, fine | 88 mV | 272 mV | 367 mV |
 | energy a cycle, fine / coarse (Q toggling) | 126 / 90 fJ | 177 / 119 fJ | 261 / 161 fJ |
 
-The fine offset at slow, 0 C (the sigma bench's comparator search, 8 samples, 16 comparators each
-at its sample's fine_cm_v, through the ring's impedance and each phase's delay resistor) reads 4.20
-to 6.34 mV rms, 5.19 mV mean, against the third plan's 5.5 mV (3.83 mV with the 9u pair).
+The fine offset at slow, 0 C (the sigma bench's comparator search over its 40 samples, 16
+comparators each at its sample's fine_cm_v, through the ring's impedance and each phase's delay
+resistor; `signoff sim signoff/umafold.toml sigma --corner slow --samples 40`) reads 2.69 to 6.56
+mV rms, 4.47 mV mean, against the third plan's 5.5 mV (3.83 mV with the 9u pair).
 
 The table below was read before the offset attempts (doc/attempts/comparator_offset.md), which
 widened the input pair to 9u and the latch nmos to 2u. The cells as they now stand read, by the
@@ -1047,14 +1055,14 @@ at the bias cell's 10 uA.
 | folder tails (20) and PMOS sources (8) | 60 and 200 uA | - | - | 0.29 mV |
 | cascodes (8), 36u/0.25u | 50 uA at the crossing, 20-80 uA at the fold peaks | 1 (current) | X, above | negligible |
 | folded nodes, 7.6 kOhm, and ring (2.7 kOhm segments) | - | 2.49 from B9 to F0, 2.32-2.36 to S1 and S2 | 192-195 MHz | with the ladder, string and bias: 0.24 mV |
-| fine comparators (16) | another block | - | 7 fF and 10 fF of wire a leg | comparator term 0.80 mV (offset 5.19 mV over the gain) |
+| fine comparators (16) | another block | - | 7 fF and 10 fF of wire a leg | comparator term 0.68 mV (offset 4.47 mV over the gain) |
 | systematic INL | - | - | - | 0.51 mV |
 
 By design the folders draw 1.60 mA from VDD (1.04 mA before) and the preamps 0.96 mA (1.44 mA);
 the analog level reads 2.59 mA at slow, 100 C (2.51 mA before). At tt the power bench reads 4.63 mW (4.51 mW before); the analog level draws
-3.08 mA from VDD at tt with the comparators in reset. tl_sigma over the sigma bench's first 8
-samples at slow is 1.35 mV (1.24 mV for 40 before), of which the comparators' term is 0.80 mV
-against about 0.6 mV with the 9u pair.
+3.08 mA from VDD at tt with the comparators in reset. tl_sigma over the sigma bench's 40 samples
+at slow is 1.33 mV (1.24 mV before; 1.35 mV over the first 8), and the comparators' term 0.68 mV
+against 0.59 mV with the 9u pair.
 
 The pole after the folders: each folded node carries its own comparator behind 6 kOhm and a
 quarter of the ring's twelve tap comparators, 68 fF of comparator input and wire against 94 fF

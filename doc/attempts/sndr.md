@@ -77,9 +77,10 @@ hand read 32.79 dB (median 34.03).
 ### 1.3 Attempt 1: the folders at 1.75 times
 
 Change: from the design as kept, folder tails of 7 fingers (70 uA), PMOS sources of 46 fingers,
-cascodes 40u, folded loads 6.5 kOhm, ring and equalising resistors by 6/7, about 0.33 mW more at tt.
+cascodes 40u, folded loads 6.5 kOhm, ring and equalising resistors by 6/7, about 0.33 mW more at tt
+by the currents (the power bench was not run).
 Figure: 32.12 dB (median 33.52), tau_fold 0.64 ns, fold_gain 3.73. Not kept: the pole gained
-17 % but the pairs, less weakly inverted at 35 uA, lost gain, and the comparators' offsets weigh
+20 % but the pairs, less weakly inverted at 35 uA, lost gain, and the comparators' offsets weigh
 more at the input. The same with the preamps at 30 uA to pay for it put the string's pole at
 67.7 MHz, below the fine signals' mean of 68.0 MHz, and the model's fit stopped there (it splits
 the two poles by their difference).
@@ -99,7 +100,7 @@ Not kept.
 
 ### 1.6 Verdict
 
-The row stays missed at slow, 100 C (and at tt, 100 C by 0.2 dB); it is met at the four other
+The row stays missed at slow, 100 C (and at tt, 100 C by 0.2 dB); it is met at the five other
 points read. The best figure at the worst point is the design as kept, 32.31 dB, from 29.31 dB
 with the second chain and its wires. The one-change table shows why: the post-fold pole is now at
 twice its old speed, where a faster pole buys little more, and 33 dB at this point also needs the
