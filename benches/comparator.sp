@@ -73,8 +73,8 @@ vcn   csn    0      pwl(0 {cmc1+vid/2} 4.7n {cmc1+vid/2} 4.8n {cmc1-vid/2} 9.7n 
 +                   29.8n {cmc3+vid/2})
 rcp   csp    ctp    {rstr}
 rcn   csn    ctn    {rstr}
-xdcp  ctp    cinp   0      rppd        w=0.5u  l=42u
-xdcn  ctn    cinn   0      rppd        w=0.5u  l=42u
+xdcp  ctp    cinp   0      rppd        w=0.5u  l=50u
+xdcn  ctn    cinn   0      rppd        w=0.5u  l=50u
 xmcp  cinp   0      cap_cmim    w=4.6u  l=4.6u
 xmcn  cinn   0      cap_cmim    w=4.6u  l=4.6u
 xwcp  cinp   0      cparasitic  c=10f

@@ -46,7 +46,7 @@ xn15   Q15N  F0P   VSS   rppd  w=0.5u  l=4.93u
 
 * equalising taps
 * 6 kOhm into the folded nodes' comparators and 2 kOhm into phases 1 and 3 give every fine signal
-* the delay of phase 2, 48 ps of spread at slow, 100 C with the comparators and their wires (bw
+* the delay of phase 2, 14 ps of spread at slow, 100 C with the comparators and their wires (bw
 * run); phase 2 takes a 0.2 kOhm stub of the same kind
 xe0p   F0P   S0P    VSS   rppd  w=0.5u  l=11.33u
 xe0n   F0N   S0N    VSS   rppd  w=0.5u  l=11.33u

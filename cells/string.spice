@@ -57,41 +57,43 @@ xsn16  A16N  A17N  VSS   rppd  w=1u  l=31.35u
 xsn17  A17N  A18N  VSS   rppd  w=1u  l=31.35u
 
 * delayed preamp taps
-* the folders on preamp outputs (F1, F3) read them through half a segment, so their inputs lag
-* as the midpoints that F0 and F2 read do, and the fine signals keep one delay
-xd0p   A0P   D0P   VSS   rppd  w=1u  l=15.45u
-xd0n   A0N   D0N   VSS   rppd  w=1u  l=15.45u
-xd2p   A2P   D2P   VSS   rppd  w=1u  l=15.45u
-xd2n   A2N   D2N   VSS   rppd  w=1u  l=15.45u
-xd4p   A4P   D4P   VSS   rppd  w=1u  l=15.45u
-xd4n   A4N   D4N   VSS   rppd  w=1u  l=15.45u
-xd6p   A6P   D6P   VSS   rppd  w=1u  l=15.45u
-xd6n   A6N   D6N   VSS   rppd  w=1u  l=15.45u
-xd8p   A8P   D8P   VSS   rppd  w=1u  l=15.45u
-xd8n   A8N   D8N   VSS   rppd  w=1u  l=15.45u
-xd10p  A10P  D10P  VSS   rppd  w=1u  l=15.45u
-xd10n  A10N  D10N  VSS   rppd  w=1u  l=15.45u
-xd12p  A12P  D12P  VSS   rppd  w=1u  l=15.45u
-xd12n  A12N  D12N  VSS   rppd  w=1u  l=15.45u
-xd14p  A14P  D14P  VSS   rppd  w=1u  l=15.45u
-xd14n  A14N  D14N  VSS   rppd  w=1u  l=15.45u
-xd16p  A16P  D16P  VSS   rppd  w=1u  l=15.45u
-xd16n  A16N  D16N  VSS   rppd  w=1u  l=15.45u
-xd18p  A18P  D18P  VSS   rppd  w=1u  l=15.45u
-xd18n  A18N  D18N  VSS   rppd  w=1u  l=15.45u
+* the folders on preamp outputs (F1, F3) read them through 4.7 kOhm, a little over half a
+* segment, so their inputs lag as the midpoints that F0 and F2 read do (those also carry the
+* coarse taps), and the fine signals keep one delay: 14 ps of spread at slow, 100 C
+xd0p   A0P   D0P   VSS   rppd  w=1u  l=18u
+xd0n   A0N   D0N   VSS   rppd  w=1u  l=18u
+xd2p   A2P   D2P   VSS   rppd  w=1u  l=18u
+xd2n   A2N   D2N   VSS   rppd  w=1u  l=18u
+xd4p   A4P   D4P   VSS   rppd  w=1u  l=18u
+xd4n   A4N   D4N   VSS   rppd  w=1u  l=18u
+xd6p   A6P   D6P   VSS   rppd  w=1u  l=18u
+xd6n   A6N   D6N   VSS   rppd  w=1u  l=18u
+xd8p   A8P   D8P   VSS   rppd  w=1u  l=18u
+xd8n   A8N   D8N   VSS   rppd  w=1u  l=18u
+xd10p  A10P  D10P  VSS   rppd  w=1u  l=18u
+xd10n  A10N  D10N  VSS   rppd  w=1u  l=18u
+xd12p  A12P  D12P  VSS   rppd  w=1u  l=18u
+xd12n  A12N  D12N  VSS   rppd  w=1u  l=18u
+xd14p  A14P  D14P  VSS   rppd  w=1u  l=18u
+xd14n  A14N  D14N  VSS   rppd  w=1u  l=18u
+xd16p  A16P  D16P  VSS   rppd  w=1u  l=18u
+xd16n  A16N  D16N  VSS   rppd  w=1u  l=18u
+xd18p  A18P  D18P  VSS   rppd  w=1u  l=18u
+xd18n  A18N  D18N  VSS   rppd  w=1u  l=18u
 
 * coarse taps
-* 21 kOhm into 32 fF of MIM and the coarse comparator delay the coarse inputs by about as long as
-* the fine path from the string through X and the ring (3 ps apart at slow, 100 C), so coarse and
-* fine agree on a moving input; a smaller MIM behind more resistance gave the same delay, but the
-* comparator's kick reached 2.7 mV through 68 kOhm and 8 fF at fast (1.4 mV now); less resistance
-* loads the string midpoints that F0 reads and spreads the fine delays (59 ps at 18.5 kOhm)
-xk5p   A5P   K5P   VSS   rppd      w=0.5u  l=42u
-xk5n   A5N   K5N   VSS   rppd      w=0.5u  l=42u
-xk9p   A9P   K9P   VSS   rppd      w=0.5u  l=42u
-xk9n   A9N   K9N   VSS   rppd      w=0.5u  l=42u
-xk13p  A13P  K13P  VSS   rppd      w=0.5u  l=42u
-xk13n  A13N  K13N  VSS   rppd      w=0.5u  l=42u
+* 26 kOhm into 32 fF of MIM and the coarse comparator delay the coarse inputs by about as long as
+* the fine path from the string through X and the ring (87 ps late on the schematic at slow,
+* 100 C, 215 ps early on the extracted core), so coarse and fine agree on a moving input; a smaller
+* MIM behind more resistance gave the same delay, but the comparator's kick reached 2.7 mV through
+* 68 kOhm and 8 fF at fast; less resistance loads the string midpoints that F0 reads and spreads
+* the fine delays (59 ps at 18.5 kOhm)
+xk5p   A5P   K5P   VSS   rppd      w=0.5u  l=50u
+xk5n   A5N   K5N   VSS   rppd      w=0.5u  l=50u
+xk9p   A9P   K9P   VSS   rppd      w=0.5u  l=50u
+xk9n   A9N   K9N   VSS   rppd      w=0.5u  l=50u
+xk13p  A13P  K13P  VSS   rppd      w=0.5u  l=50u
+xk13n  A13N  K13N  VSS   rppd      w=0.5u  l=50u
 xck5p  K5P   VSS   cap_cmim  w=4.6u  l=4.6u
 xck5n  K5N   VSS   cap_cmim  w=4.6u  l=4.6u
 xck9p  K9P   VSS   cap_cmim  w=4.6u  l=4.6u

@@ -281,7 +281,7 @@ def string():
     sizes = {}
     for k in range(0, 19, 2):
         for side in "PN":
-            sizes["A%d%s" % (k, side)] = ("D%d%s" % (k, side), 1.0, 15.45)
+            sizes["A%d%s" % (k, side)] = ("D%d%s" % (k, side), 1.0, 18.0)
     taps(c, (p, n), sizes, 1.0, pitch, length + 0.43 + 3 * PITCH, 0.0)
     # coarse taps leave their bottom-strapped node from the gap beside it (P left, N right)
     anchors = {}
@@ -303,13 +303,13 @@ def string():
 
 
 def coarse(c, anchors, pitch):
-    """The six coarse taps under the string: each 21 kOhm rppd folded into five series
-    segments of 0.5u x 8.4u (A node on top of the last, K node at the bottom of the first),
+    """The six coarse taps under the string: each 26 kOhm rppd folded into five series
+    segments of 0.5u x 10u (A node on top of the last, K node at the bottom of the first),
     one row at the string's pitch between two dummies, and under each its MIM to VSS. Each A
     node reaches its segment through a Metal2 track of its own, levels 3 to 8, and the riser
-    placed by string(). The four folds add about 280 Ohm of contact heads, 1.3 % of the
-    21 kOhm that sets the coarse delay. Returns the lowest y drawn."""
-    count, w, l = 5, 0.5, 8.4
+    placed by string(). The four folds add about 280 Ohm of contact heads, 1.1 % of the
+    26 kOhm that sets the coarse delay. Returns the lowest y drawn."""
+    count, w, l = 5, 0.5, 10.0
     mim = 4.6
     head = -0.43 - 9 * PITCH
     y0 = head - 0.43 - l

@@ -157,13 +157,13 @@ the averaging stay as they were. The changes are these.
 |---|---|---|---|
 | fine comparator pair, dummies | 9u, 4.5u (L = 0.25u) | 4.5u, 2.25u | input 13.6 to 7.0 fF a leg |
 | preamp tails | 60 uA (6 unit fingers) | 40 uA (4) | current given to the folders |
-| preamp loads, string half pitch, end segment, delayed taps | 3.2, 5.5, 0.95, 2.7 kOhm | 4.8, 8.2, 1.4, 4.0 kOhm | same drop, gain and averaging at two thirds of the current |
+| preamp loads, string half pitch, end segment, delayed taps | 3.2, 5.5, 0.95, 2.7 kOhm | 4.8, 8.2, 1.4, 4.7 kOhm | same drop, gain and averaging at two thirds of the current; the delayed taps a little longer (item 17) |
 | folder tails, degeneration | 40 uA (4 fingers), 3 kOhm | 60 uA (6), 2 kOhm | the current that sets the post-fold pole |
 | folder PMOS sources | 130 uA (26 fingers) | 200 uA (40) | 2.5 tails plus the cascode's 50 uA, same VDSAT |
 | folder cascodes | 24u/0.25u | 36u/0.25u | X pole at the cascode's higher current (item 16) |
 | folded loads | 11.2 kOhm | 7.6 kOhm | the gain to the weakest phase kept near 3.9 (item 19) |
 | ring segments, equalising resistors | 4.0, 9 and 3 kOhm | 2.7, 6 and 2 kOhm | the ring in the loads' ratio, delays re-balanced |
-| coarse taps | 32 kOhm, 32 fF | 21 kOhm, 32 fF | coarse delay back on the fine mean (item 17) |
+| coarse taps | 32 kOhm, 32 fF | 26 kOhm, 32 fF | coarse delay back near the fine mean (item 17) |
 
 The result, at slow, 1.08 V, 100 C with 10 fF of wire on every comparator input unless the row
 says otherwise (schematic, `signoff sim signoff/umafold.toml bw --corner slow --at temp=100`, the
@@ -173,9 +173,9 @@ model bench there, the sigma bench at slow over 40 samples and the power bench a
 |---|---|---|
 | post-fold pole, the model's tau_fold | 1.62 ns (98 MHz) | 0.77 ns (207 MHz) |
 | pole from the string midpoint B9 to the folded node F0, to ring tap S2 | 116, 115 MHz | 192, 195 MHz |
-| pre-fold pole, the model's tau_pre (string tap B9, bw's f3db_preamp_mhz) | 1.03 ns (152.5 MHz) | 1.74 ns (90.4 MHz) |
-| f3db_mhz (the specification's bw_folded, out of reach) | 79.6 | 78.7 |
-| delay_spread_ps, delay_fine_ps, delay_coarse_ps | 46.3, 2644, 2365 | 47.9, 2510, 2513 |
+| pre-fold pole, the model's tau_pre (string tap B9, bw's f3db_preamp_mhz) | 1.03 ns (152.5 MHz) | 1.74 ns (90.3 MHz) |
+| f3db_mhz (the specification's bw_folded, out of reach) | 79.6 | 77.7 |
+| delay_spread_ps, delay_fine_ps, delay_coarse_ps | 46.3, 2644, 2365 | 13.5, 2522, 2609 |
 | gain from vd to the weakest ring phase S2 (section "Gain-bandwidth table") | 3.92 | 3.88 |
 | model sndr_db, 10th percentile of 40 (median) | 29.31 (30.75) | 32.31 (33.48) |
 | power at tt (power bench) | 4.51 mW | 4.63 mW |
@@ -203,8 +203,12 @@ was. That pole only delays the input before the fold, and the model's SNDR does 
 17. **Less coarse-tap resistance spread the fine delays.** With the string at 1.5 times its
    resistance the coarse path ran 266 ps behind the fine mean at 32 kOhm. 18.5 kOhm brought it to
    14 ps early but its MIMs then loaded the string midpoints that F0 reads (B5, B9, B13), so the
-   fine signals of F0 lagged and delay_spread_ps read 59.4. Fix: 21 kOhm, 3 ps apart and 47.9 ps
-   of spread.
+   fine signals of F0 lagged and delay_spread_ps read 59.4; at 21 kOhm the coarse path sat 3 ps
+   from the fine mean with 47.9 ps of spread, but the extracted core read 87 ps of spread and the
+   coarse path 215 ps early (`signoff sim benches/extracted.toml bw --corner slow --at temp=100`).
+   Fix: 26 kOhm, and the delayed taps into F1 and F3 at 4.7 kOhm (l = 18u) in place of 4.0 kOhm,
+   so that those folders' inputs lag as F0's loaded midpoints do: delay_spread_ps 13.5, the coarse
+   path 87 ps late on the schematic.
 18. **INL at ff, 100 C, 1.08 V rose from 0.64 to 0.81 mV.** The preamp inputs keep their 48u/0.5u at
    20 uA, so their VGS falls by about 18 mV and their sources rise; the top and bottom quads' inputs
    are 40 mV into triode one pitch off their thresholds (headroom run, -25 mV before), and T1 moves
@@ -326,17 +330,17 @@ are off), so the encoder still captures on CLK falling.
 The cells as they now stand (third gain chain: the pair at 4.5u and the dummies at 2.25u, so that
 the sixteen inputs load the folded nodes less) read, by `signoff sim signoff/umafold.toml comparator
 --corner C` with the preprocessor's new source impedances (fine 11 kOhm, coarse 6.7 kOhm and the
-coarse tap's 21 kOhm and 32 fF) and fine common modes 0.25 / 0.35 / 0.47 V, the figures below.
+coarse tap's 26 kOhm and 32 fF) and fine common modes 0.25 / 0.35 / 0.47 V, the figures below.
 
 | figure | slow | tt | fast |
 |---|---|---|---|
-| decision, fine / coarse | 0.966 / 0.846 ns | 0.626 / 0.471 ns | 0.507 / 0.341 ns |
+| decision, fine / coarse | 0.966 / 0.856 ns | 0.626 / 0.474 ns | 0.507 / 0.342 ns |
 | wrong decisions | 0 | 0 | 0 |
 | input capacitance, fine: tracking / after the decision | 6.95 / 6.78 fF | 7.00 / 6.99 fF | 7.04 / 7.04 fF |
 | input capacitance, coarse (tracking) | 6.77 fF | 6.86 fF | 6.90 fF |
-| differential kick, fine / coarse | 0.40 / 1.16 mV | 1.01 / 1.25 mV | 0.99 / 1.39 mV |
+| differential kick, fine / coarse | 0.40 / 1.32 mV | 1.01 / 1.40 mV | 0.99 / 1.52 mV |
 | common-mode kick, fine | 88 mV | 272 mV | 367 mV |
-| energy a cycle, fine / coarse (Q toggling) | 126 / 90 fJ | 177 / 119 fJ | 261 / 161 fJ |
+| energy a cycle, fine / coarse (Q toggling) | 126 / 89 fJ | 177 / 118 fJ | 261 / 162 fJ |
 
 The fine offset at slow, 0 C (the sigma bench's comparator search over its 40 samples, 16
 comparators each at its sample's fine_cm_v, through the ring's impedance and each phase's delay
@@ -1550,7 +1554,7 @@ The table below gives each cell's contents and matching, and its area as signoff
 | Cell | Contents | Matching | Area (um2) |
 |---|---|---|---|
 | ladder | 20 rppd segments 1u x 2.2u | one row of unit segments, a dummy at each end, taps strapped head to head in Metal1 | 259 |
-| string | 2 x 18 segments 1u x 31.35u, 4 terminations, 20 delay taps, 6 coarse taps 0.5u x 42u, 6 MIM 4.6u x 4.6u | P and N segments alternate in one row, so each P node sits beside its N node; a dummy at each end. Under the row, each coarse tap folded into five series segments of 8.4u, all 30 in one row at the string's pitch between two dummies, P and N of a tap side by side, its MIM (top plate to the K port, bottom plate to VSS) under it | 6540 |
+| string | 2 x 18 segments 1u x 31.35u, 4 terminations, 20 delay taps, 6 coarse taps 0.5u x 50u, 6 MIM 4.6u x 4.6u | P and N segments alternate in one row, so each P node sits beside its N node; a dummy at each end. Under the row, each coarse tap folded into five series segments of 10u, all 30 in one row at the string's pitch between two dummies, P and N of a tap side by side, its MIM (top plate to the K port, bottom plate to VSS) under it | 6893 |
 | ring | 2 x 16 segments 0.5u x 4.93u, 32 output taps | as the string; the loop closes on two Metal2 tracks under the row (the twist) | 1594 |
 | bias | 3 rppd, 4 NMOS, 3 PMOS | resistors as equal series segments; the PMOS diode and its copy crossed A B B A in one diffusion; NMOS mirror devices at one pitch between dummies | 1592 |
 | preamp | 4 input devices, 2 tails, 2 loads | each pair and the tail pair crossed finger by finger (A B B A A B B A ...), a dummy finger at each end | 1492 |
@@ -1567,11 +1571,11 @@ of each configuration on the final schematics, and every one ended SIGNOFF PASS.
 | Cell | Row | Worst of tt, slow, fast | DRC | LVS | Run |
 |---|---|---|---|---|---|
 | ladder | tap_error, at most 0.1 mV | 0.009 mV | clean | match | 23 s, with the planted fault |
-| string | midpoints, at most 0.1 mV | 0.018 mV | clean | match | 17 s |
-| ring | interpolation, at most 0.1 mV | 0.020 mV | clean | match | 19 s |
+| string | midpoints, at most 0.1 mV | 0.018 mV | clean | match | 18 s |
+| ring | interpolation, at most 0.1 mV | 0.020 mV | clean | match | 13 s |
 | bias | reference_current, 8 to 13.5 uA | 8.94 uA (slow) to 12.59 uA (fast) | clean | match | 18 s |
 | preamp | threshold, within 0.3 mV | 0.0009 mV | clean | match | 20 s |
-| folder | threshold, within 0.3 mV | 0.033 mV | clean | match | 38 s, with the planted fault |
+| folder | threshold, within 0.3 mV | 0.033 mV | clean | match | 23 s, with the planted fault |
 
 ### Extracted leaves in the whole-circuit benches
 
