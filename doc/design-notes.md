@@ -167,17 +167,18 @@ the averaging stay as they were. The changes are these.
 
 The result, at slow, 1.08 V, 100 C with 10 fF of wire on every comparator input unless the row
 says otherwise (schematic, `signoff sim signoff/umafold.toml bw --corner slow --at temp=100`, the
-model bench there, the sigma bench at slow over 40 samples and the power bench at tt):
+model bench there, the sigma bench at slow over 40 samples and the power bench at tt; the pole row
+was read before the string's last change, item 17):
 
 | figure | second chain | third chain |
 |---|---|---|
-| post-fold pole, the model's tau_fold | 1.62 ns (98 MHz) | 0.77 ns (207 MHz) |
+| post-fold pole, the model's tau_fold | 1.62 ns (98 MHz) | 0.83 ns (193 MHz) |
 | pole from the string midpoint B9 to the folded node F0, to ring tap S2 | 116, 115 MHz | 192, 195 MHz |
 | pre-fold pole, the model's tau_pre (string tap B9, bw's f3db_preamp_mhz) | 1.03 ns (152.5 MHz) | 1.74 ns (90.3 MHz) |
 | f3db_mhz (the specification's bw_folded, out of reach) | 79.6 | 77.7 |
 | delay_spread_ps, delay_fine_ps, delay_coarse_ps | 46.3, 2644, 2365 | 13.5, 2522, 2609 |
 | gain from vd to the weakest ring phase S2 (section "Gain-bandwidth table") | 3.92 | 3.88 |
-| model sndr_db, 10th percentile of 40 (median) | 29.31 (30.75) | 32.31 (33.48) |
+| model sndr_db, 10th percentile of 40 (median) | 29.31 (30.75) | 32.22 (33.42) |
 | power at tt (power bench) | 4.51 mW | 4.63 mW |
 | tl_sigma at slow, 0 C, mean of 40 samples | 1.24 mV | 1.33 mV |
 | fine comparator offset at slow, 0 C, mean of the 40 samples' rms | 3.83 mV | 4.47 mV |
@@ -856,8 +857,9 @@ The second chain, read the same way at slow, 100 C: preamp 1.59 and 200 MHz, B9 
 C32 61 MHz, X 0.69 and 290 MHz, F0 2.67 and 116 MHz, S1 2.53 and 114 MHz, S2 2.48 and 115 MHz, so
 3.92 from vd to S2. The pole after the folders rose 1.66 times at slow, 100 C; the model's
 tau_fold, which it fits from the fine signals' mean bandwidth and the string's pole, fell 2.1
-times (1.62 to 0.77 ns). The gain to the weakest phase is 1 % below the second chain's at slow,
-100 C and 1 % above it at slow, 0 C.
+times (1.62 to 0.77 ns; 0.83 ns after the string's last change, section "Preprocessor", item 17).
+The table was read before that change (coarse taps 21 kOhm, delayed taps 4.0 kOhm). The gain to
+the weakest phase is 1 % below the second chain's at slow, 100 C and 1 % above it at slow, 0 C.
 
 ### Second gain chain
 
@@ -1621,7 +1623,13 @@ leaves (20 CPU-minutes). The drawn wiring costs a fifth of the bandwidth and dou
 spread past the plan's 60 ps; the equalising resistors were sized on the schematic. With the fine
 comparator's wider pair and the coarse taps' 32 kOhm and 32 fF, `make extracted` read f3db_mhz 81.1
 (folded 81.1, ring 81.7, string 134.3) and delay_spread_ps 77.5 (delay_fine_ps 2773.5,
-delay_coarse_ps 2439.5), against 98.5 MHz and 31 ps on the schematic leaves. Its static run at tt, slow
+delay_coarse_ps 2439.5), against 98.5 MHz and 31 ps on the schematic leaves. The third gain chain
+(`signoff sim benches/extracted.toml bw --corner slow --at temp=100`, with 10 fF of wire on every
+comparator input) reads f3db_mhz 66.8 (folded 66.8, ring 67.6, string 79.8) and delay_spread_ps
+42.0, the coarse path 133 ps ahead of the fine mean (delay_fine_ps 2928.8, delay_coarse_ps 2795.5),
+against 77.7 MHz, 13.5 ps and 87 ps behind on the schematic leaves; with its coarse taps at
+21 kOhm and delayed taps at 4.0 kOhm it read 67.7 MHz, 87.4 ps of spread and the coarse path
+215 ps ahead. The static run of the extracted core was not repeated. Its static run at tt, slow
 and fast once (the whole `signoff run signoff/core.toml` of this tree, before CI was cut to tt)
 read dnl_lsb 0.102, 0.114 and 0.104 with no missing code and inl_rms_mv 0.43, 0.50 and 0.37,
 against 0.102, 0.114 and 0.104 LSB and 0.43, 0.50 and 0.37 mV with the same leaves as schematics

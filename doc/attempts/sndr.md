@@ -55,28 +55,36 @@ The third gain chain (design notes, "Preprocessor", third gain chain) halves the
 input, runs the folders at 1.5 times their current and scales every resistance after the folder
 pairs by two thirds, and gives the preamps two thirds of their current with their loads and the
 string at 1.5 times. The model reads it as follows (`signoff sim signoff/umafold.toml model
---corner C --at temp=T`; tt at 25 C and fast at 0 C were read in a copy whose benches/deck.sh keeps
-ngspice's stderr out of the block runs' logs, design notes, "Preprocessor", item 15).
+--corner C [--at temp=T]`). Slow at 100 C ran in the tree itself; the other points ran in a copy
+whose benches/deck.sh keeps ngspice's stderr out of the block runs' logs, since in the tree the
+runs at tt, 25 C and fast, 0 C stop on a figure that stderr splits (design notes, "Preprocessor",
+item 15).
 
 | point | tau_fold | sndr_db, 10th percentile | median | lowest |
 |---|---|---|---|---|
-| slow, 0 C | 0.61 ns | 33.57 | 34.36 | 32.92 |
-| slow, 100 C | 0.77 ns (1.62 before) | 32.31 | 33.48 | 31.21 |
-| tt, 0 C | 0.53 ns | 33.78 | 34.59 | 33.26 |
-| tt, 25 C | 0.55 ns | 33.82 | 34.67 | 33.17 |
-| tt, 100 C | 0.71 ns | 32.80 | 33.82 | 31.61 |
-| fast, 0 C | 0.47 ns | 34.04 | 34.83 | 33.32 |
-| fast, 100 C | 0.69 ns | 33.14 | 34.10 | 31.78 |
+| slow, 0 C | 0.68 ns | 33.56 | 34.40 | 32.79 |
+| slow, 100 C | 0.83 ns (1.62 before) | 32.22 | 33.42 | 31.17 |
+| tt, 0 C | 0.59 ns | 33.80 | 34.61 | 33.15 |
+| tt, 25 C | 0.61 ns | 33.75 | 34.65 | 32.97 |
+| tt, 100 C | 0.76 ns | 32.67 | 33.91 | 31.52 |
+| fast, 0 C | 0.52 ns | 33.99 | 34.78 | 33.35 |
+| fast, 100 C | 0.74 ns | 33.10 | 34.10 | 31.80 |
 
-The worst point is slow, 100 C, 0.7 dB short; tt, 100 C misses by 0.2 dB. The model's parameters
-there: tau_pre 1.74 ns, fold_gain 3.89, ripple_kappa up to 1.35e-10 s, comparator input pair
-1.97-2.07 mV of sigma a device against 1.39-1.47 mV with the 9u pair. With the ladder's ripple at
-a quarter, the ladder's own change that this chain does not make, the same parameters scaled by
-hand read 32.79 dB (median 34.03).
+nmc_yield_pct reads 100 at slow, 0 C, and tl_agree_rms_lsb 0.0064 at tt. The worst point is slow,
+100 C, 0.8 dB short; tt, 100 C misses by 0.3 dB. The model's parameters there: tau_pre 1.74 ns,
+fold_gain 3.89, ripple_kappa up to 1.35e-10 s, comparator input pair 1.97-2.07 mV of sigma a device
+against 1.39-1.47 mV with the 9u pair.
+
+Before the string's last change (coarse taps 21 kOhm and delayed taps 4.0 kOhm, against 26 and 4.7
+kOhm; design notes, "Preprocessor", item 17) the same point read 32.31 dB (median 33.48, tau_fold
+0.77 ns), with 48 ps of spread between the fine delays on the schematic and 87 ps on the extracted
+core, against 13.5 and 42 ps now. The attempts below start from that version. With the ladder's
+ripple at a quarter, the ladder's own change that this chain does not make, its parameters scaled
+by hand read 32.79 dB (median 34.03).
 
 ### 1.3 Attempt 1: the folders at 1.75 times
 
-Change: from the design as kept, folder tails of 7 fingers (70 uA), PMOS sources of 46 fingers,
+Change: from that version, folder tails of 7 fingers (70 uA), PMOS sources of 46 fingers,
 cascodes 40u, folded loads 6.5 kOhm, ring and equalising resistors by 6/7, about 0.33 mW more at tt
 by the currents (the power bench was not run).
 Figure: 32.12 dB (median 33.52), tau_fold 0.64 ns, fold_gain 3.73. Not kept: the pole gained
@@ -87,24 +95,26 @@ the two poles by their difference).
 
 ### 1.4 Attempt 2: the fine comparator's 9u pair kept
 
-Change: from the design as kept, the fine comparator's pair at 9u and its dummies at 4.5u, as
+Change: from that version, the fine comparator's pair at 9u and its dummies at 4.5u, as
 before the third chain. Figure: 32.02 dB (median 33.05), tau_fold 1.03 ns, the pair's sigma 1.39-
 1.47 mV a device. Not kept: the smaller offset does not pay for the slower pole.
 
 ### 1.5 Attempt 3: preamp inputs of 1.5 times the area
 
-Change: from the design as kept, preamp inputs 48u/0.75u (36 um2, against 24), to cut the largest
+Change: from that version, preamp inputs 48u/0.75u (36 um2, against 24), to cut the largest
 mismatch term. Figure: 31.83 dB (median 33.04); pre_in_vt 0.65 mV against 0.80 mV, but the ladder's
 ripple rose to ripple_kappa 1.75e-10 s, since the ladder taps carry the larger REFP and REFN gates.
 Not kept.
 
 ### 1.6 Verdict
 
-The row stays missed at slow, 100 C (and at tt, 100 C by 0.2 dB); it is met at the five other
-points read. The best figure at the worst point is the design as kept, 32.31 dB, from 29.31 dB
-with the second chain and its wires. The one-change table shows why: the post-fold pole is now at
-twice its old speed, where a faster pole buys little more, and 33 dB at this point also needs the
-ladder's ripple at a quarter together with about a fifth less mismatch, or the ripple removed.
+The row stays missed at slow, 100 C (and at tt, 100 C by 0.3 dB); it is met at the five other
+points read. The best figure at the worst point is 32.31 dB, the design before the string's last
+change, which spread the fine delays past 60 ps on the extracted core; the design as kept reads
+32.22 dB there, from 29.31 dB with the second chain and its wires. The one-change table shows why:
+the post-fold pole is now at about twice its old speed, where a faster pole buys little more, and
+33 dB at this point also needs the ladder's ripple at a quarter together with about a fifth less
+mismatch, or the ripple removed.
 Less mismatch costs area on the ladder's taps (attempt 3) or gain and power in the folders, and
 the power row leaves 0.37 mW.
 
