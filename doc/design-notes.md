@@ -193,7 +193,9 @@ was. That pole only delays the input before the fold, and the model's SNDR does 
    with the second chain's cells; the new folder with 26 source fingers gives none), and ngspice's notes
    on stderr land inside the echoed line `wr 0 0 = 0.502983`, since the run's log takes both
    streams. The figures are right: a copy whose benches/deck.sh sends stderr to a file of its own
-   reads model_agreement 0.0064 LSB at tt and the SNDR below. Fix: the block deck's log must keep
+   reads model_agreement 0.0064 LSB at tt and the SNDR below, and the planted fault
+   tests/faults/preamp_ref_taps.patch moves it to 1.91 LSB there; in the tree the same run stops
+   before its figure, so that fault is not caught either. Fix: the block deck's log must keep
    stderr apart (or the echoes be written to a file); not done in these cells, whose operating
    point converges.
 16. **A short cascode moved X across the corners.** Cascodes of 36u/0.13u raised the pole from B9 to
@@ -240,7 +242,10 @@ larger share of the source current, so the comparator bench now reaches 0.47 V.
 
 The whole circuit converts the ramp at fast (`signoff sim signoff/umafold.toml ramp --corner fast`,
 schematic, encoder co-simulated): codes_hit 64, code_decreases 0, code_errors 0, hist_dnl_lsb 0.27.
-The ramp was not run at tt and slow with these cells.
+At tt, before the string's last change (item 17), it read 64, 0, 0 and 0.26. The ramp was not run
+at slow with these cells. The preprocessor with all six leaves extracted (`signoff sim
+signoff/core.toml static --corner tt`) reads dnl_lsb 0.103, no missing code, inl_rms_mv 0.45 and
+t1_err_lsb -0.23, as the schematic leaves do.
 
 ## Comparator and clock buffer
 Cells: cells/comparator_fine.spice (16 fine comparators: PMOS-input double-tail latch, for the
@@ -346,7 +351,11 @@ coarse tap's 26 kOhm and 32 fF) and fine common modes 0.25 / 0.35 / 0.47 V, the 
 The fine offset at slow, 0 C (the sigma bench's comparator search over its 40 samples, 16
 comparators each at its sample's fine_cm_v, through the ring's impedance and each phase's delay
 resistor; `signoff sim signoff/umafold.toml sigma --corner slow --samples 40`) reads 2.69 to 6.56
-mV rms, 4.47 mV mean, against the third plan's 5.5 mV (3.83 mV with the 9u pair).
+mV rms, 4.47 mV mean, against the third plan's 5.5 mV (3.83 mV with the 9u pair). The kick's
+threshold shift through the new source impedances (`signoff sim signoff/umafold.toml kickback
+--corner slow --samples 2`, rsrc 5.7 kOhm plus 6, 2 or 0.2 kOhm a phase, common mode 0.35 V) reads
+2.86 and 3.85 mV rms, largest 6.4 and 7.4 mV, with thresholds through 10 Ohm of 2.38 and 6.04 mV
+rms (2.99 and 3.52 mV rms of shift with the 9u pair through the old impedances).
 
 The table below was read before the offset attempts (doc/attempts/comparator_offset.md), which
 widened the input pair to 9u and the latch nmos to 2u. The cells as they now stand read, by the
