@@ -198,11 +198,12 @@ was. That pole only delays the input before the fold, and the model's SNDR does 
    before its figure, so that fault is not caught either. Fix: the block deck's log must keep
    stderr apart (or the echoes be written to a file); not done in these cells, whose operating
    point converges.
-16. **A short cascode moved X across the corners.** Cascodes of 36u/0.13u raised the pole from B9 to
-   the folded node from 190 MHz (36u/0.25u) to 195 MHz at slow, 100 C, but the ff, 100 C headroom fell to -26 and
-   -44 mV at the folder pairs (1.08 and 1.32 V) against 9 and -4 mV at 0.25u, and the cascodes
-   themselves to -21 mV. Cause (probable): the 0.13u PMOS threshold moves more with the corner, so VBC + VSG
-   spreads X further between ss, 0 C and ff, 100 C. Fix: L = 0.25u, 36u wide.
+16. **A short cascode moved X across the corners.** Cascodes of 36u/0.13u raised the pole from B9
+   to the folded node from 190 MHz (36u/0.25u) to 195 MHz at slow, 100 C, with X 6 mV lower there,
+   but at ff, 100 C X fell about 40 mV: the folder pairs' margins read -26 and -44 mV (1.08 and
+   1.32 V) against 9 and -4 mV at 0.25u, and the cascodes' own -21 mV. Cause (probable): the 0.13u
+   PMOS threshold moves more with the corner, so VBC + VSG spreads X further between the corners.
+   Fix: L = 0.25u, 36u wide.
 17. **Less coarse-tap resistance spread the fine delays.** With the string at 1.5 times its
    resistance the coarse path ran 266 ps behind the fine mean at 32 kOhm. 18.5 kOhm brought it to
    14 ps early but its MIMs then loaded the string midpoints that F0 reads (B5, B9, B13), so the
