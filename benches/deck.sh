@@ -21,9 +21,12 @@ make_deck() {
 }
 
 # run_deck NAME: ngspice on NAME.sp in the run folder; a failed run stops the bench
+# ngspice's notes (gmin stepping and the like) go to NAME.err, so they cannot split the figures
+# that the fits read from NAME.log
 run_deck() {
-  if ! (cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2>&1); then
-    echo "$(basename "$0"): ngspice failed on $1.sp; see $dir/$1.log" >&2
+  if ! (cd "$dir" && ngspice -b "$1.sp" > "$1.log" 2> "$1.err"); then
+    echo "$(basename "$0"): ngspice failed on $1.sp; see $dir/$1.log and $1.err" >&2
+    tail -n 20 "$dir/$1.err" >&2
     exit 1
   fi
 }

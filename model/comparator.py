@@ -9,8 +9,8 @@ comparator's own offset search (benches/comp_offset.sp, 16 comparators at once):
 the nominal cell, slots 1..14 one copy each with one device's gate moved by SHIFT through a
 series source (a Vth step seen by that device alone), and slot 15 the nominal cell again, as a
 check that the search repeats. Every slot is fed through the same source resistance (the ring
-tap and the 3 kOhm delay resistor of phases 1 and 3), so that the slots differ only in the
-moved gate. rho = (offset of the copy - nominal offset) / SHIFT.
+tap and the delay resistor of phases 1 and 3, as the bench gives phase 1), so that the slots
+differ only in the moved gate. rho = (offset of the copy - nominal offset) / SHIFT.
 
   python3 -m model.comparator deck NETLIST CELLS_OUT BODY_OUT   writes the cells and deck body
   python3 -m model.comparator read LOG                          prints the offsets it found
@@ -68,8 +68,11 @@ def deck(netlist, cells_out, body_out):
         for d in DEVICES:
             f.write("\n".join(variant(body, d)) + "\n")
     bench = open(BENCH).read()
-    # every slot behind the same source: the ring tap and the 3 kOhm of phases 1 and 3
-    bench, n = re.subn(r"\{rsrc\+[0-9.]+k\}", "{rsrc+3k}", bench)
+    # every slot behind the same source: the ring tap and phase 1's equalising resistor
+    m = re.search(r"^rp1\s+sp1\s+inp1\s+(\{rsrc\+[0-9.]+k\})\s*$", bench, flags=re.M)
+    if not m:
+        raise MeasureError(f"{BENCH}: no source resistor for phase 1")
+    bench, n = re.subn(r"\{rsrc\+[0-9.]+k\}", m.group(1), bench)
     if n != 32:
         raise MeasureError(f"{BENCH}: {n} source resistors, expected 32")
     for slot, d in enumerate(DEVICES, start=1):

@@ -225,8 +225,13 @@ was. That pole only delays the input before the fold, and the model's SNDR does 
 20. **The model's comparator search behind the old phase resistor.** model/comparator.py puts
    every slot of its search behind rsrc plus 3 kOhm, the second chain's resistor at phases 1 and
    3; benches/comp_offset.sp now gives those phases 2 kOhm and rsrc 5.7 kOhm, so the model's
-   sensitivities are read behind 8.7 kOhm where phases 1 and 3 see 7.7 kOhm. Not changed here:
-   the search belongs to the model.
+   sensitivities are read behind 8.7 kOhm where phases 1 and 3 see 7.7 kOhm. Fix: the search
+   takes phase 1's resistor from the bench itself.
+21. **The model's block runs stopped on ngspice's own notes.** With the 60 uA folder every operating
+   point of model/blocks.sp at tt and at fast, 0 C needs gmin stepping, and its notes, written to
+   the same log as the figures, split the echoed line `wr 0 0 = ...`: the fit stopped with no
+   figure (model_agreement not measured at tt, and the planted preamp fault not caught). Fix: the
+   command benches' decks write ngspice's stderr to a file of its own (benches/deck.sh).
 
 Figures of the third gain chain (schematic, `signoff sim signoff/umafold.toml static --corner C --at
 vdd=1.08,1.32 --at temp=0,100`), in the same order as the table above.
