@@ -84,7 +84,7 @@ xd18n  A18N  D18N  VSS   rppd  w=1u  l=18u
 * coarse taps
 * 26 kOhm into 32 fF of MIM and the coarse comparator delay the coarse inputs by about as long as
 * the fine path from the string through X and the ring (87 ps late on the schematic at slow,
-* 100 C, 133 ps early on the extracted core), so coarse and fine agree on a moving input; a smaller
+* 100 C, 127 ps early on the extracted core), so coarse and fine agree on a moving input; a smaller
 * MIM behind more resistance gave the same delay, but the comparator's kick reached 2.7 mV through
 * 68 kOhm and 8 fF at fast; less resistance loads the string midpoints that F0 reads and spreads
 * the fine delays (59 ps at 18.5 kOhm)

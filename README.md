@@ -11,14 +11,19 @@ drawn by one KLayout script.
 ## 1. Design
 
 Twelve undegenerated quad preamps near weak inversion compare the input with the ladder's taps at a
-pitch of 8 LSB. A resistor string joins their outputs, averages their offsets and interpolates by 2,
+pitch of 8 LSB. The ladder's odd taps carry PMOS gate capacitors, so that the preamps' reference
+gates, which draw the input's slope, move the references by about a fifth of what a bare ladder lets
+them. A resistor string joins their outputs, averages their offsets and interpolates by 2,
 and two input-driven quads on the reference pins terminate its ends. Four folders of five NMOS pairs
 each fold the string's taps by 4. Their drains are summed at the sources of PMOS cascodes, fed by
 PMOS current sources from VDD, and the cascode drains are the folded nodes, loaded by rppd to VSS.
 Each folder's fifth pair serves the ends of the range, so the four pairs of the specification are
 the inner ones. An rppd ring interpolates the four folded signals by 4 into 16 fine signals, with
-series resistors that give every fine signal the same delay from the pins. Sixteen PMOS-input fine
-comparators read the ring, and three NMOS-input coarse comparators read the string through RC delays
+series resistors that give every fine signal the same delay from the pins. The current and the
+resistances are split for the pole after the folders, which filters the folded waveform and sets
+the SNDR: the folders take 60 uA a pair and every resistance after them is low, while the preamps,
+whose pole only delays the input, run at 40 uA a pair. Sixteen PMOS-input fine comparators with
+7 fF of input read the ring, and three NMOS-input coarse comparators read the string through RC delays
 that match the fine path. Both are latched comparators with cross-coupled neutralising devices and a
 self-timed reset that returns the input pair to cutoff once the decision is held.
 
@@ -33,7 +38,7 @@ It carries the records too long for transistors: the yield of 10,000 draws and t
 ```
  VINP,VINN --+--> PREAMP ARRAY: 12 quads (k = -8 .. 72), rppd loads
              |      STRING: x2 interpolation and averaging, terminated ends, delayed taps
- VRT,VRB --> LADDER (20 x rppd, 25 uA) --^         | string tap k -> folder j = (k/4) mod 4
+ VRT,VRB --> LADDER (20 x rppd, 25 uA, tap capacitors) -^  | string tap k -> folder j = (k/4) mod 4
                            FOLDERS F0..F3: 5 NMOS pairs -> X -> PMOS cascode -> rppd to VSS
                                                    v
                            RING (rppd, x4, closes on -F0), equal-delay taps: 16 fine signals

@@ -179,6 +179,7 @@ was read before the string's last change, item 17):
 | delay_spread_ps, delay_fine_ps, delay_coarse_ps | 46.3, 2644, 2365 | 13.5, 2522, 2609 |
 | gain from vd to the weakest ring phase S2 (section "Gain-bandwidth table") | 3.92 | 3.88 |
 | model sndr_db, 10th percentile of 40 (median) | 29.31 (30.75) | 32.22 (33.42) |
+| the same with the quiet ladder and the model's corrected quad term (section "Real-number model", failure 9) | not run | 33.09 (33.99) |
 | power at tt (power bench) | 4.51 mW | 4.63 mW |
 | tl_sigma at slow, 0 C, mean of 40 samples | 1.24 mV | 1.33 mV |
 | fine comparator offset at slow, 0 C, mean of the 40 samples' rms | 3.83 mV | 4.47 mV |
@@ -195,9 +196,9 @@ was. That pole only delays the input before the fold, and the model's SNDR does 
    streams. The figures are right: a copy whose benches/deck.sh sends stderr to a file of its own
    reads model_agreement 0.0064 LSB at tt and the SNDR below, and the planted fault
    tests/faults/preamp_ref_taps.patch moves it to 1.91 LSB there; in the tree the same run stops
-   before its figure, so that fault is not caught either. Fix: the block deck's log must keep
-   stderr apart (or the echoes be written to a file); not done in these cells, whose operating
-   point converges.
+   before its figure, so that fault is not caught either. Fix: the command benches' decks write
+   ngspice's stderr to a file of their own (benches/deck.sh); the cells, whose operating points
+   converge, are unchanged.
 16. **A short cascode moved X across the corners.** Cascodes of 36u/0.13u raised the pole from B9
    to the folded node from 190 MHz (36u/0.25u) to 195 MHz at slow, 100 C, with X 6 mV lower there,
    but at ff, 100 C X fell about 40 mV: the folder pairs' margins read -26 and -44 mV (1.08 and
@@ -227,11 +228,6 @@ was. That pole only delays the input before the fold, and the model's SNDR does 
    3; benches/comp_offset.sp now gives those phases 2 kOhm and rsrc 5.7 kOhm, so the model's
    sensitivities are read behind 8.7 kOhm where phases 1 and 3 see 7.7 kOhm. Fix: the search
    takes phase 1's resistor from the bench itself.
-21. **The model's block runs stopped on ngspice's own notes.** With the 60 uA folder every operating
-   point of model/blocks.sp at tt and at fast, 0 C needs gmin stepping, and its notes, written to
-   the same log as the figures, split the echoed line `wr 0 0 = ...`: the fit stopped with no
-   figure (model_agreement not measured at tt, and the planted preamp fault not caught). Fix: the
-   command benches' decks write ngspice's stderr to a file of its own (benches/deck.sh).
 
 Figures of the third gain chain (schematic, `signoff sim signoff/umafold.toml static --corner C --at
 vdd=1.08,1.32 --at temp=0,100`), in the same order as the table above.
@@ -1663,12 +1659,27 @@ spread past the plan's 60 ps; the equalising resistors were sized on the schemat
 comparator's wider pair and the coarse taps' 32 kOhm and 32 fF, `make extracted` read f3db_mhz 81.1
 (folded 81.1, ring 81.7, string 134.3) and delay_spread_ps 77.5 (delay_fine_ps 2773.5,
 delay_coarse_ps 2439.5), against 98.5 MHz and 31 ps on the schematic leaves. The third gain chain
-(`signoff sim benches/extracted.toml bw --corner slow --at temp=100`, with 10 fF of wire on every
-comparator input) reads f3db_mhz 66.8 (folded 66.8, ring 67.6, string 79.8) and delay_spread_ps
-42.0, the coarse path 133 ps ahead of the fine mean (delay_fine_ps 2928.8, delay_coarse_ps 2795.5),
-against 77.7 MHz, 13.5 ps and 87 ps behind on the schematic leaves; with its coarse taps at
-21 kOhm and delayed taps at 4.0 kOhm it read 67.7 MHz, 87.4 ps of spread and the coarse path
-215 ps ahead. The static run of the extracted core was not repeated. Its static run at tt, slow
+with the quiet ladder (`make extracted`: benches/extracted.toml, bw at slow, 100 C, with 10 fF of
+wire on every comparator input) reads f3db_mhz 66.8 (folded 66.8, ring 67.6, string 79.8) and
+delay_spread_ps 54.0, within the plan's 60 ps (row delay_spread_extracted of that configuration),
+the coarse path 127 ps ahead of the fine mean (delay_fine_ps 2922.6, delay_coarse_ps 2795.5),
+against 77.7 MHz, 13.5 ps and 87 ps behind on the schematic leaves. Before the string's last change
+(coarse taps 21 kOhm, delayed taps 4.0 kOhm, the second chain's ladder) it read 67.7 MHz, 87.4 ps of
+spread and the coarse path 215 ps ahead.
+
+`make extracted-static` (benches/extracted.toml, the static bench at the 12 points of the dnl row,
+every drawn leaf extracted, 5.8 CPU-minutes a point) reads, in the order 1.08 V 0 C, 1.32 V 0 C,
+1.08 V 100 C, 1.32 V 100 C:
+
+| corner | dnl_lsb | missing | inl_rms_mv | t1_err_lsb |
+|---|---|---|---|---|
+| tt | 0.111, 0.112, 0.118, 0.107 | 0 | 0.49, 0.52, 0.58, 0.38 | -0.26, -0.27, +0.10, +0.01 |
+| slow | 0.115, 0.115, 0.115, 0.106 | 0 | 0.51, 0.53, 0.52, 0.37 | -0.29, -0.30, +0.05, -0.03 |
+| fast | 0.110, 0.109, 0.126, 0.107 | 0 | 0.49, 0.51, 0.80, 0.38 | -0.23, -0.24, +0.21, +0.04 |
+
+The locked dnl and missing_codes rows hold on the extracted core at all 12 points (largest DNL
+0.126 LSB at fast, 1.08 V, 100 C), and its INL matches the schematic leaves' within 0.01 mV at
+the point where inl_systematic is missed. Its static run at tt, slow
 and fast once (the whole `signoff run signoff/core.toml` of this tree, before CI was cut to tt)
 read dnl_lsb 0.102, 0.114 and 0.104 with no missing code and inl_rms_mv 0.43, 0.50 and 0.37,
 against 0.102, 0.114 and 0.104 LSB and 0.43, 0.50 and 0.37 mV with the same leaves as schematics

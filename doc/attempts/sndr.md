@@ -106,17 +106,36 @@ mismatch term. Figure: 31.83 dB (median 33.04); pre_in_vt 0.65 mV against 0.80 m
 ripple rose to ripple_kappa 1.75e-10 s, since the ladder taps carry the larger REFP and REFN gates.
 Not kept.
 
-### 1.6 Verdict
+### 1.6 Verdict on the third chain alone
 
-The row stays missed at slow, 100 C (and at tt, 100 C by 0.3 dB); it is met at the five other
-points read. The best figure at the worst point is 32.31 dB, the design before the string's last
-change, which spread the fine delays past 60 ps on the extracted core; the design as kept reads
-32.22 dB there, from 29.31 dB with the second chain and its wires. The one-change table shows why:
-the post-fold pole is now at about twice its old speed, where a faster pole buys little more, and
-33 dB at this point also needs the ladder's ripple at a quarter together with about a fifth less
-mismatch, or the ripple removed.
-Less mismatch costs area on the ladder's taps (attempt 3) or gain and power in the folders, and
-the power row leaves 0.37 mW.
+With the second chain's ladder and the model as it then stood, the row stayed missed at slow,
+100 C (and at tt, 100 C by 0.3 dB) and was met at the five other points read. The best figure at
+the worst point was 32.31 dB, the design before the string's last change, which spread the fine
+delays past 60 ps on the extracted core; the design then read 32.22 dB there, from 29.31 dB with the
+second chain and its wires. The post-fold pole was at about twice its old speed, where a faster
+pole buys little more, and 33 dB at this point also needed the ladder's ripple at a quarter
+together with about a fifth less mismatch.
+
+### 1.7 With the quiet ladder and the corrected quad term
+
+Two changes outside the gain chain then came in. The ladder's tap capacitors (design notes, "Quiet
+reference ladder") cut its ripple coefficients about tenfold with the third chain's preamps
+(ripple_kappa at most 2.3e-11 s at slow, 100 C, against 1.35e-10 s). The model's current-factor
+term of a quad was found about three times too large and corrected against a transistor Monte
+Carlo of one quad (design notes, "Real-number model", failure 9). The design as it now stands
+reads, by the same command:
+
+| point | sndr_db, 10th percentile | median | lowest |
+|---|---|---|---|
+| slow, 100 C | 33.09 | 33.99 | 31.87 |
+| tt, 0 C | 34.57 | 35.12 | 33.73 |
+| tt, 100 C | 33.60 | 34.42 | 32.66 |
+| fast, 0 C | 34.93 | 35.38 | 33.99 |
+
+The row is met at the points read, with 0.09 dB to spare at slow, 100 C. Of the gain, the corrected
+quad term gave 0.34 dB (33.07 against 32.73 dB with the ladder in, the third chain before the
+string's last change), the ladder 0.42 dB (32.73 against 32.31 dB on the same cells). The stretch
+row (35 dB) is missed at every point read. The CI run reads every corner at both temperature ends.
 
 ## 2. Second gain chain, judged at fast (history)
 
