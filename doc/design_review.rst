@@ -100,10 +100,10 @@ in signoff/pending.
      - a near-full-scale sine at fs/8 drives current through the reference gates into the ladder
      - medium
      - the first cut's share was 0.46 mV rms at tt, below the level that needs a fix, and the
-       delay spread between fine signals was equalised; the design as it stands moves each
-       quad's reference by 2.86 mV rms (4.61 mV peak) at its threshold, and the model carries it
-       (1.1 dB of SNDR at tt); a quarter-resistance ladder is the model's first SNDR attempt,
-       not kept (R3's 25 uA)
+       delay spread between fine signals was equalised; the second chain moved each quad's
+       reference by 2.83 mV rms (4.56 mV peak) at its threshold (W4), so PMOS gate capacitors
+       (25.9 pF) now sit on the ladder's odd taps at 25 uA: 0.56 mV rms (1.07 mV peak) at tt, and
+       the model's ripple coefficients at about a fifth of the bare ladder's at every corner
      - feedthrough bench; bw bench delay_spread_ps; the model's ripple block run and a delay per
        fine signal; make model-compare (design notes, "Real-number model")
    * - V1
@@ -154,9 +154,10 @@ in signoff/pending.
      - high
      - a post-fold bandwidth near 250 MHz held as a target, reached through capacitance; the
        model row decides it
-     - the model's sndr row at every corner, from the block runs' own bandwidth and delays:
-       missed, 31.77 dB at fast, 32.03 at slow, 32.61 at tt; three attempts in
-       doc/attempts/sndr.md
+     - the model's sndr row at every corner and both temperature ends, from the block runs' own
+       bandwidth and delays: the third chain doubled the pole after the folders (193 MHz at slow,
+       100 C) and meets the row on the schematic leaves; three attempts judged at slow, 100 C in
+       doc/attempts/sndr.md; the extracted core reads less (make extracted-model)
    * - V8
      - slow, 100 C: the ring alone spreads the fine delays by 187 ps against 60 ps, and the
        series resistors that equalise it lengthen the recovery from the comparators' kick

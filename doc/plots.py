@@ -101,14 +101,29 @@ def read_codes(path):
     return values
 
 
-def model_codes(root, corners):
-    """{corner: codes} of the model bench at every corner; a corner without its file fails."""
+def model_codes(root, points):
+    """{point: codes} of the model bench at every point (its run folder's name); a point without
+    its file fails."""
     out = {}
-    for corner in corners:
-        path = Path(root) / "model" / corner / "sndr_codes.txt"
+    for point in points:
+        path = Path(root) / "model" / point / "sndr_codes.txt"
         if not path.is_file():
-            raise MeasureError(f"{path}: no such file (the model bench has not run at {corner})")
-        out[corner] = read_codes(path)
+            raise MeasureError(f"{path}: no such file (the model bench has not run at {point})")
+        out[point] = read_codes(path)
+    return out
+
+
+def row_points(row, corners):
+    """{run folder: corner with its temperature} of every point that a row holds: its corners,
+    each at every temperature of its `at` (folders named as signoff names them, slow_temp_100.0)."""
+    out = {}
+    for name in row.get("corners", list(corners)):
+        temps = row.get("at", {}).get("temp")
+        if temps is None:
+            out[name] = corners[name]
+            continue
+        for t in temps:
+            out[f"{name}_temp_{float(t)}"] = {**corners[name], "temp": t}
     return out
 
 
@@ -237,8 +252,8 @@ def draw_spectrum(path, values, corner, sndr, corners):
     ax.set_title(f"Spectrum at {describe(corner)}, 10th-percentile draw: SNDR {sndr:.1f} dB, "
                  f"ENOB {spectrum.enob(sndr):.2f}", fontsize=9)
     style(fig, ax)
-    save(fig, path, f"{CONFIG}, model at {corner['name']}, the lowest SNDR of {', '.join(corners)}",
-         "model")
+    save(fig, path, f"{CONFIG}, model at {corner['name']}, {corner['temp']:g} C, the lowest SNDR of "
+         f"{len(corners)} points", "model")
 
 
 # ---- the plots -------------------------------------------------------------------------
@@ -257,12 +272,12 @@ def plot_sigma(root, out, corners, rows):
 
 
 def plot_spectrum(root, out, corners, rows):
-    row = rows["sndr"]
-    spectra = model_codes(root, row.get("corners", list(corners)))
-    sndr = {c: spectrum.sndr_db(v, NPOINTS, CYCLES) for c, v in spectra.items()}
+    points = row_points(rows["sndr"], corners)
+    spectra = model_codes(root, points)
+    sndr = {p: spectrum.sndr_db(v, NPOINTS, CYCLES) for p, v in spectra.items()}
     worst = worst_corner(sndr)
-    draw_spectrum(out / "ds_spectrum.png", spectra[worst], corners[worst], sndr[worst],
-                  list(spectra))
+    draw_spectrum(out / "ds_spectrum.png", spectra[worst], points[worst], sndr[worst],
+                  [describe(points[p]) for p in spectra])
 
 
 PLOTS = {"ds_transfer.png": plot_transfer,

@@ -35,7 +35,12 @@ def write_sample(folder, sweep, offsets):
     (folder / "sigma_comp.log").write_text(log)
 
 
-def make_root(tmp_path, samples=40, corners=("tt", "slow", "fast"), skip=()):
+def sndr_points():
+    corners, rows = plots.limits()
+    return list(plots.row_points(rows["sndr"], corners))
+
+
+def make_root(tmp_path, samples=40, corners=None, skip=()):
     """A spec folder laid out as signoff leaves it, from ideal folds and quantised sines."""
     root = tmp_path / "spec"
     (root / "static" / "tt").mkdir(parents=True)
@@ -45,8 +50,8 @@ def make_root(tmp_path, samples=40, corners=("tt", "slow", "fast"), skip=()):
         if n not in skip:
             moved = {32: 0.5} if n == 7 else {}
             write_sample(root / "sigma" / f"slow_sample_{n}", make_cases.fold(moved), np.zeros(16))
-    for corner in corners:
-        write_codes(root / "model" / corner / "sndr_codes.txt", make_cases.quantised_sine())
+    for point in sndr_points() if corners is None else corners:
+        write_codes(root / "model" / point / "sndr_codes.txt", make_cases.quantised_sine())
     return root
 
 
@@ -224,3 +229,23 @@ def test_whole_root_writes_small_figures(tmp_path):
     for name in ("ds_transfer.png", "ds_sigma.png", "ds_spectrum.png"):
         assert matplotlib.image.imread(out / name).shape[:2] == (400, 640)
         assert (out / name).stat().st_size < 80_000
+
+
+def test_row_points_of_the_lock():
+    corners, rows = plots.limits()
+    points = plots.row_points(rows["sndr"], corners)
+    assert "slow_temp_100.0" in points and "fast_temp_0.0" in points and len(points) == 6
+    assert points["slow_temp_100.0"]["temp"] == 100 and points["slow_temp_100.0"]["process"] == "ss"
+    assert corners["slow"]["temp"] == 0                      # the corner itself is left as it is
+
+
+def test_row_points_without_at():
+    corners = {"tt": {"name": "tt", "temp": 25}, "slow": {"name": "slow", "temp": 0}}
+    assert plots.row_points({"corners": ["slow"]}, corners) == {"slow": corners["slow"]}
+
+
+def test_spectrum_point_missing_fails(tmp_path):
+    points = sndr_points()
+    root = make_root(tmp_path, samples=0, corners=points[1:])
+    with pytest.raises(MeasureError, match="has not run"):
+        plots.model_codes(root, points)
