@@ -18,10 +18,15 @@ at() {
 # elsewhere (model_agreement at typical, 25 C), where the DC blocks alone are run. signoff judges
 # a figure only at its row's points and passes over one that a run elsewhere leaves out. The DC
 # blocks give the same model levels as the full set.
+# The run folder tells the two points at slow, 0 C apart: signoff names a row's own corner by the
+# corner alone (slow, the yield's) and a point of a row's temperature range by the corner and the
+# temperature (slow_temp_0, the spectra's). Were it to name them otherwise, the spectra would be
+# drawn nowhere and the sndr rows would fail as not measured.
+point=$(basename "$dir")
 spectra=0
 yield=0
-if at any 0 || at any 100; then spectra=1; fi
-if [ "$SIGNOFF_CORNER" = slow ] && at 1.08 0; then yield=1; fi
+if [[ "$point" == *_temp_* ]] && { at any 0 || at any 100; }; then spectra=1; fi
+if [[ "$point" != *_temp_* ]] && [ "$SIGNOFF_CORNER" = slow ] && at 1.08 0; then yield=1; fi
 agreement=$(( spectra == 0 && yield == 0 ))
 
 # block runs

@@ -115,7 +115,8 @@ def model_codes(root, points):
 
 def row_points(row, corners):
     """{run folder: corner with its temperature} of every point that a row holds: its corners,
-    each at every temperature of its `at` (folders named as signoff names them, slow_temp_100.0)."""
+    each at every temperature of its `at` (folders named as a sign-off run names them,
+    slow_temp_100)."""
     out = {}
     for name in row.get("corners", list(corners)):
         temps = row.get("at", {}).get("temp")
@@ -123,7 +124,7 @@ def row_points(row, corners):
             out[name] = corners[name]
             continue
         for t in temps:
-            out[f"{name}_temp_{float(t)}"] = {**corners[name], "temp": t}
+            out[f"{name}_temp_{t:g}"] = {**corners[name], "temp": t}
     return out
 
 

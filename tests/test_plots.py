@@ -234,8 +234,8 @@ def test_whole_root_writes_small_figures(tmp_path):
 def test_row_points_of_the_lock():
     corners, rows = plots.limits()
     points = plots.row_points(rows["sndr"], corners)
-    assert "slow_temp_100.0" in points and "fast_temp_0.0" in points and len(points) == 6
-    assert points["slow_temp_100.0"]["temp"] == 100 and points["slow_temp_100.0"]["process"] == "ss"
+    assert "slow_temp_100" in points and "fast_temp_0" in points and len(points) == 6
+    assert points["slow_temp_100"]["temp"] == 100 and points["slow_temp_100"]["process"] == "ss"
     assert corners["slow"]["temp"] == 0                      # the corner itself is left as it is
 
 

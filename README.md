@@ -74,58 +74,61 @@ the script of its plots (doc/plots.py), the design notes, the review table
 
 ## 3. Results
 
-Every figure below comes from the CI's `signoff run` of the configuration named, on a clean clone
-(schematic leaves with the ladder and bias extracted in signoff/umafold.toml, every leaf extracted
-in signoff/core.toml and in the analog configurations), or from the make target named. The model's
-figures come from its bench in signoff/umafold.toml, whose block runs read that configuration's
-netlist at the same corner.
+Every figure below comes from the CI's `signoff run` of the configuration named, on a clean clone of
+42ab686, or from the make target named. "Schematic" means signoff/umafold.toml's netlist: the
+ladder and bias from their extracted layouts, the other leaves as schematics, with estimated wire
+loads between the blocks (10 fF on every comparator input). "Extracted" means every drawn leaf
+from its extracted layout, as in signoff/core.toml and the targets outside CI. The model's figures
+come from its block runs on the schematic netlist at the same point. Each row names its worst point.
 
-| row | limit | figure | source | run |
-|---|---|---|---|---|
-| function_tt: ramp code errors at tt | 0 | 0 | schematic, encoder co-simulated | umafold, ramp at tt |
-| ramp_codes, ramp_monotonic | 64 codes, 0 steps down | 64 / 0 at tt, slow and fast; hist_dnl_lsb 0.26, 0.26, 0.27 | schematic, encoder co-simulated | umafold, ramp |
-| dnl, missing_codes at 1.08/1.32 V, 0/100 C | 0.5 LSB, 0 | 0.10-0.12 LSB, none missing | schematic | umafold, static at 3 corners x 4 points |
-| the same on the extracted core | 0.5 LSB, 0 | 0.102 LSB at tt, none missing (0.114 at slow, 0.104 at fast in one run outside CI) | extracted | core, static |
-| tl_sigma at slow, mean of 40 | 1.8 mV | 1.24 mV | schematic | umafold, sigma |
-| bw_folded at slow, 1.08 V, 100 C | 400 MHz | 98.5 MHz (delay spread 31 ps) | schematic | umafold, bw |
-| the same on the extracted core | 400 MHz | 81 MHz (delay spread 77.5 ps) | extracted | make extracted (outside CI) |
-| power at tt, encoder included | 5 mW (stretch 3.5) | 4.51 mW | schematic, encoder as kit cells | umafold, power |
-| nmc_yield at slow, 10,000 draws | 90 % | 100 % | model | umafold, model at slow |
-| sndr, 10th percentile of 40 draws | 33 dB (stretch 35) | 32.61 / 32.03 / 31.77 dB at tt / slow / fast, missed | model | umafold, model |
-| model_agreement at tt | 0.15 LSB | 0.0050 LSB (0.0084 at slow, 0.0171 at fast) | model against schematic | umafold, model |
-| encoder_bench, encoder_reset | 0, 0 | 0 failed of 1050 checks (348 bubbles, 64 codes), 0 unknown bits | model (static, tt) with the RTL | umafold, encoder_tb |
-| encoder_period, slacks, route | 5 ns, 0, 0 | 5 ns; setup +0.680 ns (slow), hold +0.229 ns (fast, rst_n removal); 0 violations | routed layout, OpenRCX, kit Liberty slow and fast, 5 % derate | umafold, encoder_flow |
+| row | limit | figure at the worst point | other points | source | run |
+|---|---|---|---|---|---|
+| dnl, missing_codes | 0.5 LSB, 0 | 0.126 LSB at fast, 1.08 V, 100 C, none missing | 0.107-0.118 LSB at the other 11 points | schematic | umafold, static at 3 corners x 4 points |
+| the same on the extracted core | 0.5 LSB, 0 | 0.126 LSB at fast, 1.08 V, 100 C, none missing | 0.106-0.118 LSB; 0.103 LSB at tt in CI | extracted | make extracted-static; core, static at tt |
+| ramp_codes, ramp_monotonic, function_tt | 64 codes, 0 steps, 0 | 64, 0 and 0 at every corner | histogram DNL 0.26, 0.26, 0.27 LSB at tt, slow, fast | schematic, encoder co-simulated | umafold, ramp |
+| tl_sigma at slow, 0 C, mean of 40 | 1.8 mV | 1.29 mV | preprocessor alone 1.10 mV, comparators 0.68 mV | schematic | umafold, sigma |
+| nmc_yield at slow, 0 C, 10,000 draws | 90 % | 100 % | - | model | umafold, model |
+| sndr, 10th percentile of 40 draws | 33 dB (stretch 35) | 33.09 dB at slow, 100 C | 33.60 (tt, 100 C), 33.87 (fast, 100 C), 34.09 (slow, 0 C), 34.57 (tt, 0 C), 34.93 dB (fast, 0 C) | model | umafold, model |
+| the same on the extracted core | 33 dB | 31.94 dB at slow, 100 C, missed | not run elsewhere | model on extracted block runs | make extracted-model |
+| bw_folded, out of reach in the lock | 400 MHz | 77.7 MHz at slow, 100 C (delay spread 23.5 ps) | 66.8 MHz and 54.0 ps extracted | schematic; extracted | umafold, bw; make extracted |
+| power at tt, encoder included | 5 mW (stretch 3.5) | 4.63 mW | - | schematic, encoder as kit cells | umafold, power |
+| model_agreement at tt | 0.15 LSB | 0.0064 LSB | - | model against schematic | umafold, model |
+| encoder_bench, encoder_reset | 0, 0 | 0 failed of 1050 checks, 0 unknown bits | - | model (static, tt) with the RTL | umafold, encoder_tb |
+| encoder_period, slacks, route | 5 ns, 0, 0 | 5 ns; setup +0.680 ns (slow), hold +0.229 ns (fast, rst_n removal); 0 violations | - | routed layout, OpenRCX, kit Liberty slow and fast, 5 % derate | umafold, encoder_flow |
 
 The project's own rows, from the design review, are these.
 
-| row | limit | figure | source | run |
-|---|---|---|---|---|
-| end_t1, end_t63 at tt | +-0.25 LSB | -0.22, +0.22 LSB | schematic | umafold, static |
-| inl_systematic | 0.6 mV | 0.37-0.64 mV, missed at fast, 1.08 V, 100 C | schematic | umafold, static |
-| headroom | +50 mV | -28 to +58 mV, missed at 10 of 12 points | schematic | umafold, headroom |
-| comp_decision, comp_function | 1 ns, 0 | 0.87 / 0.56 / 0.47 ns at slow / tt / fast, no wrong decision | schematic | umafold, comparator |
-| comp_input_cap, comp_kick | 18 fF, 2 mV | 13.6 fF, 1.64 mV (the coarse input, through its tap's 32 kOhm and 32 fF) | schematic | umafold, comparator |
-| each drawn leaf's own row | per cell | met at tt, slow and fast, DRC clean, LVS match | extracted | signoff/{cell}.toml |
+| row | limit | figure at the worst point | other points | source | run |
+|---|---|---|---|---|---|
+| end_t1, end_t63 at tt | +-0.25 LSB | -0.23, +0.23 LSB | - | schematic | umafold, static |
+| inl_systematic | 0.6 mV | 0.81 mV at fast, 1.08 V, 100 C, missed | 0.38-0.58 mV at the other 11 points | schematic | umafold, static |
+| headroom | +50 mV | -41.8 mV at fast, 1.08 V, 100 C, missed | met at 2 of 12 points | schematic | umafold, headroom |
+| comp_decision, comp_function | 1 ns, 0 | 0.966 ns at slow | 0.626 ns at tt, 0.507 ns at fast; no wrong decision | schematic | umafold, comparator |
+| comp_input_cap, comp_kick | 18 fF, 2 mV | 7.04 fF and 1.52 mV at fast (the coarse input, through its tap) | 6.95-7.00 fF, 1.32-1.40 mV | schematic | umafold, comparator |
+| each drawn leaf's own row | per cell | met at tt, slow and fast, DRC clean, LVS match | - | extracted | signoff/{cell}.toml |
 
-The figures that the plan asks besides the rows: gain from vd to the weakest ring phase 6.3 at
-slow, 0 C and 3.95 at slow, 100 C (plan 5); fold width 4.8-5.1 LSB at every point; fine comparator
-offset 3.83 mV rms at slow (plan 3.5; three attempts in doc/attempts/comparator_offset.md); the 19
-comparators take 0.64 mW at tt with every Q toggling (plan 0.5); the sigma breakdown (systematic
-0.50, preamps 0.90, folder pairs 0.42, tails and sources 0.34, the rest 0.20, comparators 0.59 mV)
-and the gain-bandwidth sums are in the design notes. The encoder has 161 cells and 3386 um2 (Yosys, typical Liberty) and passes 4352
-vectors against an independent reference. The drawn leaves measure 259 (ladder), 5562 (string), 2113
-(ring), 1592 (bias), 1213 (preamp) and 6980 um2 (folder), signoff's CELL.area_um2; with 12 preamps
-and 4 folders they add to about 0.052 mm2 before the wiring between them, which is not drawn. The crossings (slow and cold, fast and hot at low supply, passives
-against transistors) are recorded in the design notes: every block keeps working there, and the
-misses are the headroom and INL rows already open.
+The model's SNDR is met on the schematic leaves and missed on the extracted core, whose drawn
+wiring slows the pole after the folders (tau_fold 1.06 ns against 0.81 ns at slow, 100 C); that
+figure is on the pending list. The noise estimate weighs little on the SNDR: on the second gain
+chain at slow, 100 C the same 40 draws read 0.05 dB lower with it than without it, and 0.24 dB lower
+with three times it (design notes, "Real-number model").
 
-The rows still missed are in signoff/pending, with their best figures: bw_folded and sndr, whose
-three recorded attempts each are in doc/attempts/bw_folded.md and doc/attempts/sndr.md, headroom
-and inl_systematic. On the feedthrough bench's sine the model's dynamic thresholds agree with the
-transistors', threshold by threshold, within 0.78 mV rms, against 2.5 mV rms of the transistors'
-own reversing error (`make model-compare` at tt, design notes "Real-number model"). The ramp's CI
-time and the extracted leaves in signoff/umafold.toml have their recorded attempts in
-doc/attempts/ramp_time.md and doc/attempts/extracted_models.md.
+The figures that the plans ask besides the rows: gain from vd to the weakest ring phase 3.88 at
+slow, 100 C (plan 5); fold width 4.8-5.1 LSB at every point; fine comparator offset 4.44 mV rms at
+slow (third plan 5.5 mV); the 19 comparators take 0.64 mW at tt with every Q toggling (third plan
+0.55 mW). One quad's offset over 300 mismatch samples reads 1.75 mV at slow, 100 C on the
+transistors and 1.80 mV in the model's draw (`make quad-mismatch`). The encoder has 161 cells and
+3386 um2 (Yosys, typical Liberty) and passes 4352 vectors against an independent reference. The
+drawn leaves measure 7755 (ladder, with 25.9 pF of tap capacitors), 6893 (string), 1594 (ring),
+1592 (bias), 1492 (preamp) and 9385 um2 (folder), signoff's CELL.area_um2; with 12 preamps and 4
+folders they add to about 0.073 mm2 before the wiring between them, which is not drawn. The
+crossings (slow and cold, fast and hot at low supply, passives against transistors) were run on the
+second gain chain and are recorded in the design notes; they were not run again on the third.
+
+The rows still missed are in signoff/pending, with their best figures: bw_folded (out of reach in
+the lock, three attempts in doc/attempts/bw_folded.md), headroom and inl_systematic (three attempts
+each in doc/attempts/), and the model's SNDR on the extracted core. The design's history, the third
+plan and its review are in doc/plan_sndr.md, doc/design_review.rst and the design notes.
 
 ## 4. Set-up and use
 
@@ -137,13 +140,23 @@ Magic, Netgen, the IHP kit under PDK_ROOT with PYTHON_EXE for its PCells, and si
     make test     # the tests: pytest over the measurement package, the mismatch groups and the
                   # encoder against its reference
 
-`make signoff` runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
-`make gds` draws the leaf cells into build/gds, `make layout-png` remakes the cell pictures in
-doc/img, and `make crossings` runs each block's shortest bench at the specification's crossings
-(outside CI; its results are in the design notes). `make datasheet` remakes the cell pictures and
-the datasheet's plots (doc/img/ds_*.png) from the last `signoff run` in build/, and `make
-model-compare` runs the model against the transistors on the feedthrough sine (outside CI). .ci/run installs what it uses, then runs
-`make test` and `make signoff`, and prints its wall time, core count and CPU-minutes.
+`make signoff` runs `signoff run` on every configuration in signoff/, the main one on every core
+but one and the others one after another beside it, and prints each log and signoff/pending. `make
+gds` draws the leaf cells into build/gds, `make layout-png` remakes the cell pictures in doc/img,
+and `make datasheet` remakes them and the datasheet's plots (doc/img/ds_*.png) from the last
+`signoff run` in build/. .ci/run installs what it uses, then runs `make test` and `make signoff`,
+and prints its wall time, core count and CPU-minutes.
+
+The runs below are outside CI, and their results are recorded in the design notes.
+
+| target | what it runs |
+|---|---|
+| make extracted | bandwidth and delay spread of the extracted core at slow, 1.08 V, 100 C (benches/extracted.toml) |
+| make extracted-model | the model on the extracted core's block runs at slow, 1.08 V, 100 C |
+| make extracted-static | the extracted core's static transfer at the 12 points of the dnl row |
+| make quad-mismatch | one preamp quad's offset over 300 mismatch samples at slow, 0 and 100 C |
+| make crossings | each block's shortest bench at the specification's crossings |
+| make model-compare | the model against the transistors on the feedthrough sine at tt |
 
 ## 5. Sign-off
 
@@ -157,7 +170,7 @@ The configurations are these.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/umafold.toml | models | every locked row and the project's own rows: the preprocessor with its ladder and bias extracted and the other leaves as schematics, the comparators, the whole circuit, the real-number model, the encoder's bench and flow; planted faults: a quad on its neighbour's reference taps (caught by the model's agreement) and the plain wrap (caught by the encoder's bench) |
+| signoff/umafold.toml | models | every locked row and the project's own rows: the preprocessor with its ladder and bias extracted and the other leaves as schematics with estimated wire loads, the comparators, the whole circuit, the real-number model at every corner and both temperature ends, the encoder's bench and flow; planted faults: a quad on its neighbour's reference taps (caught by the model's agreement) and the plain wrap (caught by the encoder's bench) |
 | signoff/core.toml | models | dnl and missing codes of the preprocessor with all six leaves extracted, at typical |
 | signoff/{ladder,string,ring,bias,preamp,folder}.toml | analog | each drawn leaf: DRC, LVS, extraction and one row on the cell alone |
 

@@ -8,17 +8,21 @@
 umafold converts one column group of an analog in-memory-compute tile. The input is a differential
 bitline signal of 512 mVpp full scale (LSB 8 mV) at a 0.8 V common mode. The design keeps every
 code without trimming at the low end of a 1.2 V supply, and shows it by Monte Carlo. The
-transition-level sigma of 40 mismatch samples at slow is measured on the transistors (1.24 mV
+transition-level sigma of 40 mismatch samples at slow is measured on the transistors (1.29 mV
 against 1.8), and the real-number model, whose parameters come from block runs at the same corner,
 keeps every code in all of 10,000 draws at slow.
 
 Ten quad preamps near weak inversion compare the input with the ladder taps at a pitch of 8 LSB.
+PMOS gate capacitors on the ladder's odd taps hold the references still while the preamps'
+reference gates draw the input's slope.
 Two more quads, driven by the input against the reference pins, terminate the ends. A resistor
 string joins the preamp outputs, averages their offsets and interpolates by 2. Four folders of
 five NMOS pairs each fold the string taps by 4, and their drains are summed at the sources of PMOS
 cascodes whose drains, loaded by rppd to VSS, are the folded nodes. An rppd ring interpolates the
 four folded signals by 4 into 16 fine signals, with series resistors that give every fine signal
-the same delay from the pins. Sixteen PMOS-input fine comparators read the ring, and three
+the same delay from the pins. The folders run at 60 uA a pair behind low resistances, so that the
+pole after the folds, which sets the SNDR, lies near 190 MHz at slow, 100 C, and the preamps,
+whose pole only delays the input, at 40 uA. Sixteen PMOS-input fine comparators read the ring, and three
 NMOS-input coarse comparators read the string through RC delays matched to the fine path. The
 encoder corrects bubbles, converts the fine Johnson code to binary, synchronises the coarse bits
 with the fine MSB and registers the output two cycles after the sampling edge.
@@ -26,7 +30,7 @@ with the fine MSB and registers the output two cycles after the sampling edge.
 ```
  VINP,VINN --+--> PREAMP ARRAY: 12 quads (k = -8 .. 72), rppd loads
              |      STRING: x2 interpolation and averaging, terminated ends, delayed taps
- VRT,VRB --> LADDER (20 x rppd, 25 uA) --^         | string tap k -> folder j = (k/4) mod 4
+ VRT,VRB --> LADDER (20 x rppd, 25 uA, tap capacitors) -^  | string tap k -> folder j = (k/4) mod 4
                            FOLDERS F0..F3: 5 NMOS pairs -> X -> PMOS cascode -> rppd to VSS
                                                    v
                            RING (rppd, x4, closes on -F0), equal-delay taps: 16 fine signals
@@ -88,101 +92,102 @@ are already open in section 4.
 ## 4. Results
 
 The table holds every row of the specification's locked limits, then the project's own rows, with
-the figures of the last clean CI run (`signoff run` of each configuration). The source "schematic"
-is the umafold configuration's netlist, in which every leaf is a schematic with estimated wire
-loads except the ladder and the bias, which are simulated from their extracted layouts. The source
-"extracted" means every drawn leaf that the run uses is simulated from its extracted layout. A run
-is named by its configuration and bench. The source "model" is the real-number model, whose
-parameters come from block runs on the umafold configuration's netlist at the same corner.
+the figures of the CI run of 42ab686 (`signoff run` of each configuration on a clean clone) or of the
+make target named. The source "schematic" is the umafold configuration's netlist, in which every
+leaf is a schematic with estimated wire loads (10 fF on every comparator input) except the ladder
+and the bias, which are simulated from their extracted layouts. The source "extracted" means every
+drawn leaf that the run uses is simulated from its extracted layout. The source "model" is the
+real-number model, whose parameters come from block runs on the umafold configuration's netlist at
+the same point. Each figure is the worst of the row's points, and names it.
 
 | row | unit | limit | figure | status | source | run |
 |---|---|---|---|---|---|---|
-| dnl | LSB | at most 0.5 | 0.118 (fast, 1.08 V, 100 C), 0.104-0.118 over the 12 points | met | schematic | umafold, static at 3 corners x 4 points |
+| dnl | LSB | at most 0.5 | 0.126 (fast, 1.08 V, 100 C), 0.107-0.118 at the other 11 points | met | schematic | umafold, static at 3 corners x 4 points |
 | missing_codes | codes | 0 | 0 at each of the 12 points | met | schematic | umafold, static at 3 corners x 4 points |
 | ramp_codes | codes | at least 64 | 64 at tt, slow and fast | met | schematic, encoder RTL co-simulated | umafold, ramp at tt, slow and fast |
 | ramp_monotonic | steps | 0 | 0 at tt, slow and fast (histogram DNL 0.26, 0.26, 0.27 LSB) | met | schematic, encoder RTL co-simulated | umafold, ramp at tt, slow and fast |
-| tl_sigma | mV | at most 1.8, mean of 40 | 1.240 (samples 0.76-1.99) | met | schematic | umafold, sigma at slow, 40 samples |
-| nmc_yield | % | at least 90 | 100 (10,000 draws) | met | model | umafold, model at slow |
-| sndr | dB | at least 33 | 31.77 (fast), 32.03 (slow), 32.61 (tt); 10th percentile of 40 draws | missed | model | umafold, model at tt, slow and fast |
-| bw_folded | MHz | at least 400 | 98.5 (delay spread 31 ps) | missed | schematic | umafold, bw at slow, 100 C |
-| bw_folded, extracted core | MHz | at least 400 | 81.1 (delay spread 77.5 ps) | missed | extracted | make extracted, outside CI |
-| power | mW | at most 5 | 4.51 | met | schematic, encoder as kit cells | umafold, power at tt |
-| sndr_stretch | dB | at least 35 (stretch) | 31.77 (fast) | missed, gates nothing | model | umafold, model at tt, slow and fast |
-| power_stretch | mW | at most 3.5 (stretch) | 4.51 | missed, gates nothing | schematic, encoder as kit cells | umafold, power at tt |
+| tl_sigma | mV | at most 1.8, mean of 40 | 1.291 (slow, 0 C) | met | schematic | umafold, sigma at slow, 40 samples |
+| nmc_yield | % | at least 90 | 100 (10,000 draws, slow, 0 C) | met | model | umafold, model at slow |
+| sndr | dB | at least 33 | 33.09 (slow, 100 C); 33.60 (tt, 100 C), 33.87 (fast, 100 C), 34.09 (slow, 0 C), 34.57 (tt, 0 C), 34.93 (fast, 0 C); 10th percentile of 40 draws | met | model | umafold, model at every corner, 0 and 100 C |
+| sndr, extracted core | dB | at least 33 | 31.94 (slow, 100 C) | missed | model on the extracted core's block runs | make extracted-model, outside CI |
+| bw_folded | MHz | at least 400 | 77.7 (slow, 100 C; delay spread 23.5 ps) | missed, out of reach in the lock | schematic | umafold, bw at slow, 100 C |
+| bw_folded, extracted core | MHz | at least 400 | 66.8 (slow, 100 C; delay spread 54.0 ps) | missed | extracted | make extracted, outside CI |
+| power | mW | at most 5 | 4.63 (tt) | met | schematic, encoder as kit cells | umafold, power at tt |
+| sndr_stretch | dB | at least 35 (stretch) | 33.09 (slow, 100 C) | missed, gates nothing | model | umafold, model |
+| power_stretch | mW | at most 3.5 (stretch) | 4.63 | missed, gates nothing | schematic, encoder as kit cells | umafold, power at tt |
 | function_tt | codes | 0 | 0 | met | schematic, encoder RTL co-simulated | umafold, ramp at tt |
-| model_agreement | LSB rms | at most 0.15 | 0.0050 (0.0084 at slow, 0.0171 at fast) | met | model against schematic | umafold, model at tt |
+| model_agreement | LSB rms | at most 0.15 | 0.0064 (tt) | met | model against schematic | umafold, model at tt |
 | encoder_bench | checks | 0 | 0 of 1050 (348 bubbles, every code) | met | model (static, tt) and encoder RTL (Icarus) | umafold, encoder_tb |
 | encoder_reset | bits | 0 | 0 | met | encoder RTL (Icarus) | umafold, encoder_tb |
 | encoder_period | ns | at most 5 | 5 | met | routed encoder | umafold, encoder_flow |
 | encoder_setup_slack | ns | at least 0 | +0.680 (slow) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
 | encoder_hold_slack | ns | at least 0 | +0.229 (fast, rst_n removal) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
 | encoder_route | violations | 0 | 0 | met | routed encoder | umafold, encoder_flow |
-| comp_decision | ns | at most 1 | 0.867 (slow), 0.556 (tt), 0.473 (fast) | met | schematic | umafold, comparator at tt, slow and fast |
+| comp_decision | ns | at most 1 | 0.966 (slow), 0.626 (tt), 0.507 (fast) | met | schematic | umafold, comparator at tt, slow and fast |
 | comp_function | decisions | 0 | 0 | met | schematic | umafold, comparator at tt, slow and fast |
-| comp_input_cap | fF | at most 18 | 13.6 (fast), 13.5 (slow, tt) | met | schematic | umafold, comparator at tt, slow and fast |
-| comp_kick | mV | at most 2 | 1.64 (fast), 1.54 (tt), 1.48 (slow), the coarse input through its tap | met | schematic | umafold, comparator at tt, slow and fast |
-| end_t1 | LSB | within +-0.25 | -0.220 | met | schematic | umafold, static at tt |
-| end_t63 | LSB | within +-0.25 | +0.220 | met | schematic | umafold, static at tt |
-| inl_systematic | mV | at most 0.6 | 0.640 (fast, 1.08 V, 100 C), 0.371-0.534 at the other 11 points | missed | schematic | umafold, static at 3 corners x 4 points |
-| headroom | mV | at least 50 | -27.7 (fast, 1.32 V, 100 C), met at 2 of the 12 points | missed | schematic | umafold, headroom at 3 corners x 4 points |
-| dnl_extracted | LSB | at most 0.5 | 0.102 | met | extracted | core, static at tt |
-| missing_codes_extracted | codes | 0 | 0 | met | extracted | core, static at tt |
-| tap_error | mV | at most 0.1 | 0.0090 (fast) | met, DRC clean, LVS match | extracted | ladder, ladder at tt, slow and fast |
-| midpoints | mV | at most 0.1 | 0.0275 (fast) | met, DRC clean, LVS match | extracted | string, string at tt, slow and fast |
-| interpolation | mV | at most 0.1 | 0.0135 (fast) | met, DRC clean, LVS match | extracted | ring, ring at tt, slow and fast |
+| comp_input_cap | fF | at most 18 | 7.04 (fast), 6.95-7.00 (slow, tt) | met | schematic | umafold, comparator at tt, slow and fast |
+| comp_kick | mV | at most 2 | 1.52 (fast), 1.40 (tt), 1.32 (slow), the coarse input through its tap | met | schematic | umafold, comparator at tt, slow and fast |
+| end_t1 | LSB | within +-0.25 | -0.231 | met | schematic | umafold, static at tt |
+| end_t63 | LSB | within +-0.25 | +0.231 | met | schematic | umafold, static at tt |
+| inl_systematic | mV | at most 0.6 | 0.809 (fast, 1.08 V, 100 C), 0.376-0.579 at the other 11 points | missed | schematic | umafold, static at 3 corners x 4 points |
+| headroom | mV | at least 50 | -41.8 (fast, 1.08 V, 100 C), met at 2 of the 12 points | missed | schematic | umafold, headroom at 3 corners x 4 points |
+| dnl_extracted | LSB | at most 0.5 | 0.103 (tt); 0.126 (fast, 1.08 V, 100 C) at the 12 points | met | extracted | core, static at tt; make extracted-static |
+| missing_codes_extracted | codes | 0 | 0 | met | extracted | core, static at tt; make extracted-static |
+| tap_error | mV | at most 0.1 | 0.0093 (fast) | met, DRC clean, LVS match | extracted | ladder, ladder at tt, slow and fast |
+| midpoints | mV | at most 0.1 | 0.0184 (fast) | met, DRC clean, LVS match | extracted | string, string at tt, slow and fast |
+| interpolation | mV | at most 0.1 | 0.0199 (fast) | met, DRC clean, LVS match | extracted | ring, ring at tt, slow and fast |
 | reference_current | uA | 8 to 13.5 | 8.94 (slow) to 12.59 (fast) | met, DRC clean, LVS match | extracted | bias, bias at tt, slow and fast |
-| threshold, preamp | mV | within +-0.3 | 0.0013 (fast) | met, DRC clean, LVS match | extracted | preamp, preamp at tt, slow and fast |
-| threshold, folder | mV | within +-0.3 | 0.0218 (fast) | met, DRC clean, LVS match | extracted | folder, folder at tt, slow and fast |
+| threshold, preamp | mV | within +-0.3 | 0.0009 (fast) | met, DRC clean, LVS match | extracted | preamp, preamp at tt, slow and fast |
+| threshold, folder | mV | within +-0.3 | 0.0326 (fast) | met, DRC clean, LVS match | extracted | folder, folder at tt, slow and fast |
 
 The locked dnl and missing_codes rows ask for the extracted preprocessor at every point. CI reads
 them at the 12 points with the ladder and bias extracted, and with all six drawn leaves extracted
-at tt alone, because one static run of the fully extracted core takes 6-7 CPU-minutes. A single
-run of that core at tt, slow and fast gave 0.102, 0.114 and 0.104 LSB with no missing code.
+at tt alone, because one static run of the fully extracted core takes about 6 CPU-minutes. `make
+extracted-static` reads the fully extracted core at all 12 points: 0.106-0.126 LSB with no missing
+code.
 
-Two locked rows and two of the project's own rows are missed. Each stays on the pending list with
-its best figure.
+The SNDR row is met on the model whose block runs read the schematic leaves with estimated wires,
+and missed by 1.1 dB when the same block runs read the extracted core, whose drawn wiring slows the
+pole after the folds (1.06 ns against 0.81 ns at slow, 100 C). The noise estimate moves the 10th
+percentile by 0.05 dB. Three attempts at the worst point are recorded.
 
-- sndr reads 31.77 dB at fast, 32.03 dB at slow and 32.61 dB at tt against 33 dB, the 10th
-  percentile of 40 mismatch draws of the model with noise. At fast the post-fold bandwidth and
-  the ladder's ripple take the nominal converter from 37.4 to 34.1 dB, and the levels' mismatch
-  takes 2.3 dB more at the 10th percentile. Three attempts are recorded; the best reached 32.43 dB
-  at fast.
-- bw_folded reads 98.5 MHz on the schematic and 81.1 MHz on the extracted core, against 400 MHz.
-  The 16 comparator inputs and their wires make the ring one node of about 100 fF per folder
-  against about 0.4 mS of folder gm, and 400 MHz at a gain of 5 would need about five times the
-  gain-bandwidth that the 5 mW row leaves. Three attempts are recorded.
-- headroom reads -27.7 mV at fast, 1.32 V, 100 C and reaches 50 mV at 2 of the 12 points. The
-  folded cascode stack is about 0.1 V short at fast, 100 C, where the weak-inversion VDSAT is
-  0.16-0.21 V.
-- inl_systematic reads 0.640 mV at fast, 1.08 V, 100 C against 0.6 mV, and 0.371-0.534 mV at the
-  other 11 points.
+One locked row and two of the project's own rows are missed, and each stays on the pending list
+with its best figure.
 
-The stretch rows are missed and gate nothing: power 4.51 mW against 3.5, SNDR 31.77 dB against 35.
+- bw_folded reads 77.7 MHz on the schematic and 66.8 MHz on the extracted core, against 400 MHz.
+  The lock marks it out of reach with three recorded attempts. The third gain chain doubled the
+  pole after the folds, which sets the SNDR, and paid for it with preamp current, so the pole ahead
+  of the folds fell to 90 MHz and the figure from the pins stays near 80 MHz.
+- headroom reads -41.8 mV at fast, 1.08 V, 100 C, where the top quads' input devices sit in triode,
+  and reaches 50 mV at 2 of the 12 points. Three attempts are recorded.
+- inl_systematic reads 0.809 mV at the same point against 0.6 mV, and 0.376-0.579 mV at the other
+  11 points, because those end quads give less gain there. Three attempts are recorded.
+
+The stretch rows are missed and gate nothing: power 4.63 mW against 3.5, SNDR 33.09 dB against 35.
 
 ## 5. Power
 
 The power bench converts a -0.5 dBFS sine at 12.5 MHz with the whole macro at tt, 1.2 V and
 200 MS/s, and averages the supply and reference currents over 80 ns. The split by block is not
 measured in that run. It is estimated from each block's own run, as the table gives, next to the
-budget of the plan (umafold: architecture and budgets, section 6).
+budget of the plan.
 
 | block | power, mW | budget, mW | kind | what made it |
 |---|---|---|---|---|
-| whole macro, from VDD | 4.494 | - | measured | umafold, power at tt (schematic, encoder as kit cells) |
+| whole macro, from VDD | 4.612 | - | measured | umafold, power at tt (schematic, encoder as kit cells) |
 | reference pins VRT and VRB | 0.018 | - | measured | the same run |
-| total | 4.51 | 5 (row) | measured | the same run |
-| preamps, 12 quads | 1.96 | 2.28 | estimate | 1.63 mA from VDD at the operating point (tt, 1.2 V, schematic) |
-| folders with their cascodes, 4 | 1.46 | 1.44 | estimate | 1.22 mA at the same operating point |
-| bias | 0.06 | 0.07 with the ladder | estimate | 0.05 mA at the same operating point |
-| fine comparators, 16 | 0.57 | 0.5 for the 19 | estimate | 178 fJ a cycle with Q toggling every cycle, at 200 MHz (umafold, comparator at tt) |
-| coarse comparators, 3 | 0.07 | in the line above | estimate | 119 fJ a cycle in the same run |
-| clock buffer | 0.17 | 0.2 | estimate | 166 uW in the same run, with the other comparators' clock pins and the encoder's clock tree as estimated loads |
+| total | 4.63 | 5 (row) | measured | the same run |
+| preprocessor and bias, comparators in reset | 3.70 | - | measured | 3.08 mA from VDD at the analog level's operating point (tt, 1.2 V, schematic; design notes, third gain chain) |
+| of it, preamps, 12 quads | about 1.4 | 1.3 | estimate | 0.96 mA by design at slow, 100 C, scaled by the analog level's 3.08 / 2.59 mA from slow, 100 C to tt |
+| of it, folders with their cascodes, 4 | about 2.3 | 2.2 | estimate | 1.60 mA by design at slow, 100 C, scaled the same way |
+| fine comparators, 16 | 0.57 | 0.55 for the 19 | estimate | 177 fJ a cycle with Q toggling every cycle, at 200 MHz (umafold, comparator at tt) |
+| coarse comparators, 3 | 0.07 | in the line above | estimate | 118 fJ a cycle in the same run |
+| clock buffer | 0.17 | 0.2 | estimate | 166 uW in the same comparator run, with the other comparators' clock pins and the encoder's clock tree as estimated loads |
 | encoder | 0.36 | 0.4 | estimate | the encoder's transistor netlist on kit cells at tt, with the data changing twice in 20 ns, so mostly the clock's share |
 
-The estimates and the measured reference power add to 4.67 mW against the 4.51 mW measured. The
-comparator energies are read with every Q toggling every cycle, which the sine does not cause, so
-the comparator lines are upper figures. The operating-point currents are from the design notes,
-section Second gain chain: sums.
+The measured and estimated lines add to 4.89 mW against the 4.63 mW measured. The comparator
+energies are read with every Q toggling every cycle, which the sine does not cause, so the
+comparator lines are upper figures. The budgets are the third plan's (its own page, section 2).
 
 ## 6. Area
 
@@ -191,14 +196,15 @@ cell's extracted layout, and the count of each in the macro.
 
 | cell | area, um2 | count | area in the macro, um2 |
 |---|---|---|---|
-| ladder | 259 | 1 | 259 |
-| string | 5562 | 1 | 5562 |
-| ring | 2113 | 1 | 2113 |
+| ladder | 7755 | 1 | 7755 |
+| string | 6893 | 1 | 6893 |
+| ring | 1594 | 1 | 1594 |
 | bias | 1592 | 1 | 1592 |
-| preamp | 1213 | 12 | 14556 |
-| folder | 6980 | 4 | 27920 |
-| drawn core | - | - | 52002 (0.052 mm2) |
+| preamp | 1492 | 12 | 17904 |
+| folder | 9385 | 4 | 37540 |
+| drawn core | - | - | 73278 (0.073 mm2) |
 
+The ladder holds 25.9 pF of PMOS gate capacitance on six of its odd taps, 20 fingers of 10 x 20 um (4000 um2 of gate) in n-wells above its segment row.
 The wiring between the leaves is not drawn, and neither are the 19 comparators and the clock
 buffer. The encoder has 161 cells and 3386 um2 of Liberty cell area (Yosys, typical Liberty, before
 placement); routed by the kit's stock OpenROAD flow it takes about 310 cells (with the buffers and
@@ -215,14 +221,14 @@ comparator at slow, tt and fast).
 | figure | slow | tt | fast |
 |---|---|---|---|
 | latency, sampling edge to DOUT | 2 cycles | 2 cycles | 2 cycles |
-| comparator decision, clock edge to Q, for +-2 mV | 0.867 ns | 0.556 ns | 0.473 ns |
+| comparator decision, clock edge to Q, for +-2 mV | 0.966 ns | 0.626 ns | 0.507 ns |
 | clock buffer delay, CLK pin to the comparators' clock | 114 ps | 77 ps | 59 ps |
 | comparators' clock rise time, 10-90 % | 57 ps | 40 ps | 32 ps |
 
 At 200 MHz and a 50 % duty cycle the latches must settle within the 2.5 ns high phase, and at slow
-they do so about 1.5 ns early. The fine signals lag the input pins by 2.33 ns at slow, 100 C, the
-coarse taps by 2.24 ns, and the fine signals lie within 31 ps of each other (schematic, umafold,
-bw at slow, 100 C). The exhaustive encoder test (4352 vectors against an independent reference,
+they do so about 1.5 ns early. The fine signals lag the input pins by 2.52 ns at slow, 100 C, the
+coarse taps by 2.61 ns, and the fine signals lie within 24 ps of each other (schematic, umafold,
+bw at slow, 100 C); on the extracted core they lie within 54 ps (make extracted). The exhaustive encoder test (4352 vectors against an independent reference,
 RTL and gate netlist in Icarus) checks the 2-cycle latency and the reset.
 
 The encoder's timing comes from its routed layout (the kit's stock OpenROAD flow at 5.0 ns, about
@@ -252,14 +258,15 @@ Each mismatch sample's tl_sigma at slow, with the fine comparator offsets, as a 
 
 ![Model spectrum at the worst corner](img/ds_spectrum.png)
 
-The model's output spectrum at the corner with the lowest SNDR, the draw at the 10th percentile of
-the 40, with its SNDR in the title (model, umafold, model).
+The model's output spectrum at the point with the lowest SNDR (every corner at 0 and 100 C), the
+draw at the 10th percentile of the 40, with its SNDR in the title (model, umafold, model).
 
 The drawn leaf cells are shown below, each as written by `make layout-png` from its layout.
 
 ![ladder](img/ladder.png)
 
-The reference ladder, 20 rppd segments in one row with a dummy at each end.
+The reference ladder, 20 rppd segments in one row with a dummy at each end, and above it the
+PMOS gate capacitors of its odd taps in n-wells on VSS.
 
 ![string](img/string.png)
 

@@ -1395,7 +1395,11 @@ near 6.5 at 0 C. The fine comparators sit at 0.28 V mean common mode (fine_cm_v,
 With the fine comparator of the third offset attempt (doc/attempts/comparator_offset.md), the CI
 run of 2e1021e read tl_sigma 1.24 mV, tl_sigma_pre_mv 1.07 mV, comp_term_rms_mv 0.59 mV and 3.83
 mV mean of the offset runs' rms; its breakdown over samples 1-10: systematic 0.50, preamps 0.90,
-folder pairs 0.42, tails and sources 0.34, the rest 0.20 mV.
+folder pairs 0.42, tails and sources 0.34, the rest 0.20 mV. The third gain chain with the quiet
+ladder (CI run of 42ab686) reads tl_sigma 1.29 mV mean over 40 samples, tl_sigma_pre_mv 1.10 mV,
+comp_term_rms_mv 0.68 mV and 4.44 mV mean of the offset runs' rms (the smaller fine pair), the fine
+comparators at 0.33 V mean common mode; its breakdown over samples 1-4: systematic 0.51, preamps
+0.87, folder pairs 0.42, tails and sources 0.29, the rest 0.31 mV.
 
 The breakdown reruns the static sweep of each sample on the schematic leaves with mismatch kept on
 one group of devices alone (benches/mismatch_groups.py sets mm_ok=0 on the rest), and reads each
@@ -1454,19 +1458,26 @@ that run's parameters) read 29.37 dB with no noise, 29.31 dB with the .noise est
 with three times it, so the estimate moves the 10th percentile by 0.05 dB and three times it by
 0.24 dB. The figure of 0.01 dB first written here came from runs at fast without the wires.
 
-### Figures (model bench, `signoff sim signoff/umafold.toml model --corner C`)
+### Figures (model bench, CI run of 42ab686)
+
+The model bench runs at every corner at 0 and 100 C (the sndr rows), at slow, 1.08 V, 0 C for the
+yield and at tt, 25 C for the agreement. The third gain chain with the quiet ladder reads:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| tl_agree_rms_lsb (model against the static bench at the same corner) | 0.0050 | 0.0084 | 0.0171 |
-| sndr_db (10th percentile of 40 draws) | 32.61 | 32.03 | 31.77 |
-| median, lowest of the 40 | 33.30, 31.21 | 32.94, 30.90 | 33.11, 30.49 |
-| nmc_yield_pct (10,000 draws) | - | 100 | - |
-| CPU time of the bench | about 3 min | about 5.5 min | about 3 min |
+| tl_agree_rms_lsb (model against the static bench, tt, 25 C) | 0.0064 | - | - |
+| sndr_db at 0 C (10th percentile of 40 draws; median, lowest) | 34.57 (35.12, 33.73) | 34.09 (34.89, 33.33) | 34.93 (35.38, 33.99) |
+| sndr_db at 100 C | 33.60 (34.42, 32.65) | 33.09 (33.99, 31.87) | 33.87 (34.77, 33.04) |
+| nmc_yield_pct (10,000 draws, slow, 1.08 V, 0 C) | - | 100 | - |
 
-The SNDR row is missed at every corner: three attempts and the analysis are in
-doc/attempts/sndr.md. The yield of 10,000 draws with no missing code is 100 % at slow: a missing
-code needs two neighbouring levels to cross, about 1 LSB, against a level sigma of about 0.16 LSB.
+The second gain chain read 32.61, 32.03 and 31.77 dB at tt, slow and fast, 0-100 C by corner, with
+no wire on the comparator inputs, and 29.31 dB at slow, 100 C with it. The attempts and the analysis
+are in doc/attempts/sndr.md. `make extracted-model` (the same bench on the extracted core's block
+runs, slow, 100 C, outside CI, 11 CPU-minutes) reads 31.94 dB (median 33.07, lowest 30.99), with
+tau_fold 1.06 ns against 0.81 ns on the schematic leaves: the drawn wiring of the string, folders
+and ring slows the pole after the folds, and the row is missed on the extracted core. The yield of
+10,000 draws with no missing code is 100 % at slow: a missing code needs two neighbouring levels to
+cross, about 1 LSB, against a level sigma of about 0.16 LSB.
 
 ### Comparison with the transistors on the feedthrough sine (`make model-compare`, tt)
 
