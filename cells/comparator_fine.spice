@@ -6,7 +6,7 @@
 * timing
 * TG = NAND(CLK, DB) is high (reset) while CLK is low, or once DB falls after a decision that
 * the output latch holds: the front end then returns to its reset state and the pair to cutoff;
-* 1 um nmos is enough for the 2 um tail gate, and half the first cut's width saves 8 fJ
+* 1 um nmos is enough for the 2 um tail gate
 xtgp1 TG    CLK   VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 xtgp2 TG    DB    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 xtgn1 TG    CLK   TGM   VSS  sg13_lv_nmos  w=1u    l=0.13u
@@ -25,13 +25,9 @@ xenp  EN    E2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 
 * input stage
 * tail narrow, so that it limits the current at low common mode: DIP and DIN then rise at
-* about the same rate from CM 0.25 to 0.45 V, and the pair runs at a higher gm/Id where the
-* full tail gave it 0.8 V of VSG (at 4u DIP and DIN passed the release level within 0.35 ns
-* at CM 0.25 V, before the pair had built its gain, and the decision came late);
-* pair 1.125 um2 a device (2.2 mV um / sqrt(1.125) = 2.1 mV each), L = 0.25u near the lowest Vth
-* (halo); 4.5u, not 9u: the input falls from 13.6 to 7 fF, and with 10 fF of wire on each input
-* the sixteen comparators are most of the folded nodes' load; the offset rises from 3.8 to 4.5 mV
-* rms at slow, within its 5.5 mV, and the decision at CM 0.25 V from 0.85 to 0.97 ns
+* about the same rate from CM 0.25 to 0.47 V and the pair keeps a high gm/Id;
+* pair 1.125 um2 a device (2.2 mV um / sqrt(1.125) = 2.1 mV each) for 7 fF of input, since the
+* sixteen inputs are most of the folded nodes' load; L = 0.25u near the lowest Vth (halo)
 xmt   TAIL  TG    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
 xm1   DIP   INP   TAIL  VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
 xm2   DIN   INN   TAIL  VDD  sg13_lv_pmos  w=4.5u  l=0.25u  ng=3
@@ -49,18 +45,15 @@ xr2   DIN   TG    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * release devices
 * hold OP and ON high until DIP and DIN rise past VDD - |Vtp|; the faster side lets its output
-* fall first; 2u against the 1u latch tail (at 1u the latch regenerated on its own offset, at
-* 4u x 0.25u they loaded DIP and DIN and fought the latch: 1.2 ns at CM 0.45 V and 30 fJ more
-* at slow); minimum L for the least gate load on DIP and DIN, and about 1 mV less offset
+* fall first; 2u against the 1u latch tail, so the latch does not regenerate on its own offset
+* first; minimum L for the least gate load on DIP and DIN
 xp1   OP    DIP   VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
 xp2   ON    DIN   VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
 
 * latch
-* its own NMOS tail, so the regeneration does not wait for the input current; tail 1u, since
-* at 0.5u OP and ON sagged together to VDD/2 at CM 0.25 V and took 0.4 ns to part; long nmos,
-* 2u x 0.5u (3.9 mV of Vth sigma, 5.5 mV at 1u), since at 1u the nmos pair was the largest share
-* of the offset (3.4 mV rms of 5.6); the pmos share is 0.6 mV, because they turn on only once OP
-* and ON part
+* its own NMOS tail, so the regeneration does not wait for the input current; tail 1u, so OP
+* and ON do not sag together at CM 0.25 V; nmos 2u x 0.5u (3.9 mV of Vth sigma), the largest
+* share of the offset; the pmos weigh little, since they turn on only once OP and ON part
 xl1   OP    ON    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 xl2   ON    OP    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 xl3   OP    ON    LT    VSS  sg13_lv_nmos  w=2u    l=0.5u
@@ -76,11 +69,9 @@ xi2p  R     OP    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 
 * output latch
 * Q = 1 when INP was above INN at CLK rising; each output is driven in one stage from the
-* latch (Q up by ON, down by R; QB up by OP, down by S), about 0.2 ns sooner than a NOR SR
-* latch at slow; in reset all four drivers are off and the keeper holds the decision through
-* the reset phase, where the encoder captures; equal drivers on OP and ON, since unequal ones
-* (1.5u against 1u) gave the latch an offset of more than 2 mV; small, for the least load on
-* OP and ON
+* latch (Q up by ON, down by R; QB up by OP, down by S); in reset all four drivers are off and
+* the keeper holds the decision through the reset phase, where the encoder captures; equal
+* drivers on OP and ON, since unequal ones give the latch an offset; small, for the least load
 xq1   Q     ON    VDD   VDD  sg13_lv_pmos  w=0.75u l=0.13u
 xq2   Q     R     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 xb1   QB    OP    VDD   VDD  sg13_lv_pmos  w=0.75u l=0.13u

@@ -42,9 +42,8 @@ xsn1   XN    VBP   VDD   VDD  sg13_lv_pmos  w=80u  l=1u    ng=20
 xsn2   XN    VBP   VDD   VDD  sg13_lv_pmos  w=80u  l=1u    ng=20
 
 * cascodes
-* nine 4u/0.25u fingers for 50 uA: short for gm at X (its pole near 350 MHz at ss, 100 C); at
-* 0.13u the folded node gained 2 % of bandwidth, but X fell about 40 mV at ff, 100 C and the pairs
-* lost their margin there
+* nine 4u/0.25u fingers for 50 uA: short for gm at X (its pole near 350 MHz at ss, 100 C), not
+* minimum, since a shorter cascode drops X by about 40 mV at ff, 100 C, under the pairs' margin
 xcp    OUTP  VBC   XP    VDD  sg13_lv_pmos  w=36u  l=0.25u  ng=9
 xcn    OUTN  VBC   XN    VDD  sg13_lv_pmos  w=36u  l=0.25u  ng=9
 

@@ -34,7 +34,7 @@ xr19 T19 VRT VSS rppd w=1u l=2.2u
 * The preamps' reference gates pull the odd taps with the input's slope. Each capacitor is a PMOS
 * gate on its tap over an n-well on VSS: in depletion at 0.66-0.94 V it holds 4.3-8.6 fF/um2 and
 * leaks at most 0.14 nA a finger at ff, 100 C. NMOS gates in inversion hold 12 fF/um2 but leak
-* 20-125 nA a finger there, which bowed the taps by 1.6 mV. Fingers are 10u wide, so the well's path
+* 20-125 nA a finger there, enough to bow the taps by about 1.6 mV. Fingers are 10u wide, so the well's path
 * to its tap stays short, and 20u long, so the extracted cell holds 20 devices. Their count on
 * each tap comes from the ripple run, for the largest REFP - REFN ripple at 0.2 of the bare
 * ladder's at every corner; a finger on an upper tap holds up to twice the charge of one below.

@@ -5,7 +5,7 @@
 
 * input quad
 * 48u/0.5u at 20 uA: 0.4 uA/um, deep weak inversion, so the folds stay sharp when hot;
-* 24 um2 for 0.8 mV of Vth sigma a device, kept when the current fell so the offset did not grow
+* 24 um2 for 0.8 mV of Vth sigma a device
 xm1    OUTN  INP   SA    VSS  sg13_lv_nmos  w=48u  l=0.5u  ng=8
 xm2    OUTP  REFP  SA    VSS  sg13_lv_nmos  w=48u  l=0.5u  ng=8
 xm3    OUTN  REFN  SB    VSS  sg13_lv_nmos  w=48u  l=0.5u  ng=8
