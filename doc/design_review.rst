@@ -12,7 +12,8 @@ second gain chain (V1-V5), and that chain's stack and gain-bandwidth sums before
 found in the first circuit's waveforms. W1-W5 come from a reading of the landed design against
 its SNDR row, with model and bandwidth runs on copies of it. The third plan (its own page, "umafold:
 third plan, SNDR at the worst corner") was then reviewed before sizing by one reviewer who had
-only the specification, the plans and the kit's device tables, by hand (X1-X7). Each row below gives
+only the specification, the plans and the kit's device tables, by hand (X1-X7). U1 is a power-up
+sequence of the extracted macro that no bench starts from. Each row below gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Severity is high where a binding row fails, medium where a budget or a project row fails,
 and low where only a margin shrinks. Figures and states stand in the README's results table and
@@ -266,3 +267,8 @@ in signoff/pending.
      - medium
      - the preamp inputs keep their area
      - sigma bench (row tl_sigma)
+   * - U1
+     - power-up with conversions at once: VBP and VBF charge for over 370 ns, codes wrong
+     - low
+     - no circuit change; the datasheet states it, power-up time unspecified
+     - none; every bench starts from its operating point

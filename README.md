@@ -61,6 +61,9 @@ The ports of umafold_adc (cells/adc.spice) are these.
 | RST_N | logic in | active-low reset of the encoder |
 | DOUT[5:0] | logic out | registered code, 2 cycles after the sampling edge |
 
+Codes are wrong after power-up until the bias lines have charged the mirrors' gates; the power-up
+time is not specified, and every figure here is read from the operating point.
+
 ## 2. Files
 
 cells/ holds one block a file (ladder, bias, preamp, string, folder, ring, comparator_fine,

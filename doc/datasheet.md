@@ -8,7 +8,7 @@
 umafold converts one column group of an analog in-memory-compute tile. The input is a differential
 bitline signal of 512 mVpp full scale (LSB 8 mV) at a 0.8 V common mode. The design keeps every
 code without trimming at the low end of a 1.2 V supply, and shows it by Monte Carlo. The
-transition-level sigma of 40 mismatch samples at slow is measured on the transistors (1.29 mV
+transition-level sigma of 40 mismatch samples at slow is measured on the transistors (1.35 mV
 against 1.8), and the real-number model, whose parameters come from block runs at the same corner,
 keeps every code in all of 10,000 draws at slow.
 
@@ -260,6 +260,10 @@ comparator at slow, tt and fast).
 | comparator decision, clock edge to Q, for +-2 mV | 0.966 ns | 0.626 ns | 0.507 ns |
 | clock buffer delay, CLK pin to the comparators' clock | 114 ps | 77 ps | 59 ps |
 | comparators' clock rise time, 10-90 % | 57 ps | 40 ps | 32 ps |
+
+After power-up, codes are wrong until the bias lines have charged the mirrors' gates at the
+reference current. The power-up time is not specified, and every figure in this datasheet is read
+from the operating point.
 
 At 200 MHz and a 50 % duty cycle the latches must settle within the 2.5 ns high phase, and at slow
 they do so about 1.5 ns early. The fine signals lag the input pins by 2.52 ns at slow, 100 C, the
