@@ -13,7 +13,11 @@ found in the first circuit's waveforms. W1-W5 come from a reading of the landed 
 its SNDR row, with model and bandwidth runs on copies of it. The third plan (its own page, "umafold:
 third plan, SNDR at the worst corner") was then reviewed before sizing by one reviewer who had
 only the specification, the plans and the kit's device tables, by hand (X1-X7). U1 is a power-up
-sequence of the extracted macro that no bench starts from. Each row below gives
+sequence of the extracted macro that no bench starts from. P1 is the power of the drawn macro,
+which no bench read before. The fourth plan (its own page, "umafold: fourth plan, power of the
+drawn macro") was reviewed before its changes were made by one reviewer who had only the
+specification and that plan, with Liberty look-ups and small simulations of the reviewer's own
+(Y1-Y4). Each row below gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Severity is high where a binding row fails, medium where a budget or a project row fails,
 and low where only a margin shrinks. Figures and states stand in the README's results table and
@@ -272,3 +276,30 @@ in signoff/pending.
      - low
      - no circuit change; the datasheet states it, power-up time unspecified
      - none; every bench starts from its operating point
+   * - P1
+     - the extracted macro at tt draws 5.51 mW against 5; the routed encoder 0.99 mW, budget 0.4
+     - high
+     - encoder with 25 flip-flops, clocked from CLK; second clock chain removed
+     - power_macro on the extracted macro (umafold_adc)
+   * - Y1
+     - the code registered alone: a late decision reaches the code's upper and lower bits in
+       different cycles, so one sample reads up to 32 codes off
+     - high
+     - the comparator word is registered on CLK rising, then decoded; a late bit is a bubble
+     - encoder_tb around the model; the exhaustive encoder test
+   * - Y2
+     - the 1.2 ns input delay at slow, 0 C, with the comparators driving the block's nets
+     - medium
+     - the word is captured a cycle later, so setup keeps about 3 ns
+     - encoder_flow setup slack at slow
+   * - Y3
+     - the saving was read on the encoder alone; the comparators charge its input nets
+     - high
+     - the change is read on the whole extracted macro; still over 5 mW
+     - power_macro; pending row with three attempts
+   * - Y4
+     - the first capture after reset takes latches that have not decided if the clock starts
+       at the release
+     - medium
+     - the datasheet asks for the clock to run before RST_N rises; the benches do so
+     - encoder_tb and the exhaustive test, three edges in reset
