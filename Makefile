@@ -10,13 +10,15 @@ ROUTE   := rtl/encoder.sv flow/encoder_route.sh \
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # sign-off configurations
-# umafold.toml holds most of the work, so it runs on every core but two; the drawn macro runs on
-# one of them and the other configurations one after another on the last, the extracted core
-# first. umafold.toml takes two cores at least.
+# umafold.toml holds most of the work, so it runs on every core but two; the drawn macro runs
+# beside it on two (one on four cores or fewer), its held codes and its power being the longest
+# runs after the ramps, and the other configurations one after another on the last, the
+# extracted core first. umafold.toml takes two cores at least.
 MAIN         := signoff/umafold.toml
 MACRO        := $(wildcard signoff/umafold_adc.toml)
 BESIDE       := signoff/core.toml $(filter-out $(MAIN) $(MACRO) signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : 2 )))
+MACRO_JOBS   ?= $(shell n=$$(nproc); echo $$(( n > 4 ? 2 : 1 )))
 
 # points of the extracted core's static runs
 EXTRACTED_CORNERS ?= tt,slow,fast
@@ -60,7 +62,7 @@ signoff: build
 	@mkdir -p build/signoff; status=0; macro=""; \
 	signoff run -j $(SIGNOFF_JOBS) $(MAIN) > build/signoff/$(notdir $(MAIN:.toml=.log)) 2>&1 & main=$$!; \
 	for config in $(MACRO); do \
-	  signoff run -j 1 $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & macro=$$!; \
+	  signoff run -j $(MACRO_JOBS) $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & macro=$$!; \
 	done; \
 	for config in $(BESIDE); do \
 	  log=build/signoff/$$(basename $$config .toml).log; \

@@ -10,7 +10,7 @@ vsup  vdd    0      {vdd}
 vck   ck0    0      pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rck   ck0    clk    50
 
-xdut  clk    ckc    ckd    vdd  0  clkbuf
+xdut  clk    ckc    vdd  0  clkbuf
 
 * CKC: the clock gates of 16 fine and 3 coarse comparators, each source and drain on its
 * rail, and the 40 fF of spine wire that cells/analog.spice gives
@@ -20,23 +20,17 @@ xfn   0      ckc    0      0    sg13_lv_nmos  w=1u     l=0.13u  m=16
 xcn   0      ckc    0      0    sg13_lv_nmos  w=0.5u   l=0.13u  m=3
 xfk   0      ckc    0      0    sg13_lv_nmos  w=0.15u  l=0.13u  m=19
 xwc   ckc    0      cparasitic  c=40f
-* CKD: the encoder's clock tree, as the comparator bench takes it
-xwd   ckd    0      cparasitic  c=100f
+* the CLK pin's branch to the encoder: one buffer input and its wire, as the comparator bench
+* takes it
+xwe   clk    0      cparasitic  c=15f
 
 .tran 1p 12n
 
 * second cycle, the first edge settled
 .meas tran tr_c trig v(ckc) val={0.1*vdd} rise=2 targ v(ckc) val={0.9*vdd} rise=2
 .meas tran tf_c trig v(ckc) val={0.9*vdd} fall=2 targ v(ckc) val={0.1*vdd} fall=2
-.meas tran tr_d trig v(ckd) val={0.1*vdd} rise=2 targ v(ckd) val={0.9*vdd} rise=2
-.meas tran tf_d trig v(ckd) val={0.9*vdd} fall=2 targ v(ckd) val={0.1*vdd} fall=2
 .meas tran dr_c trig v(clk) val={vdd/2} rise=2 targ v(ckc) val={vdd/2} rise=2
 .meas tran df_c trig v(clk) val={vdd/2} fall=2 targ v(ckc) val={vdd/2} fall=2
-.meas tran dr_d trig v(clk) val={vdd/2} rise=2 targ v(ckd) val={vdd/2} rise=2
-.meas tran df_d trig v(clk) val={vdd/2} fall=2 targ v(ckd) val={vdd/2} fall=2
 .meas tran ckc_edge_ps  param='1e12*max(tr_c, tf_c)'
-.meas tran ckd_edge_ps  param='1e12*max(tr_d, tf_d)'
 .meas tran ckc_delay_ps param='1e12*max(dr_c, df_c)'
-.meas tran ckd_delay_ps param='1e12*max(dr_d, df_d)'
-.meas tran skew_ps      param='1e12*max(dr_d - dr_c, df_d - df_c)'
 .end

@@ -32,12 +32,12 @@ vddx  vddx   0      {vdd}
 * 200 MHz from 50 Ohm with 50 ps edges; pin edge k (50 %) at 2.025 + 5k ns
 vck   ck0    0      pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
 rck   ck0    clk    50
-xbuf  clk    ckc    ckd    vdd  0  clkbuf
+xbuf  clk    ckc    vdd  0  clkbuf
 * CKC also carries the clock pins of the other 13 comparators (about 4.5 fF each: the gates
 * of the timing NAND, the DB precharge and the keeper) and 40 fF of spine wire
 xlc   ckc    0      cparasitic  c=100f
-* CKD drives the encoder's clock tree
-xld   ckd    0      cparasitic  c=100f
+* the CLK pin also feeds the encoder's clock tree: one buffer input and its wire
+xle   clk    0      cparasitic  c=15f
 
 * fine comparator
 * cycle k samples at pin edge k; the inputs move 0.3 ns before the middle of the reset phase
@@ -109,7 +109,7 @@ rxcnb xcn    xcinb  100
 xca   xcia   xcina  ckc    xcqa  xcqba  vddx  0  comparator_coarse
 xcb   xcib   xcinb  ckc    xcqb  xcqbb  vddx  0  comparator_coarse
 
-.save v(ckc) v(ckd) v(clk) v(fq) v(cq) v(finp) v(finn) v(fsp) v(fsn) v(cinp) v(cinn) v(csp) v(csn)
+.save v(ckc) v(clk) v(fq) v(cq) v(finp) v(finn) v(fsp) v(fsn) v(cinp) v(cinn) v(csp) v(csn)
 + i(vdd) i(vddf) i(vddc) i(vxfa) i(vxfb) i(vxca) i(vxcb)
 .tran 10p 37n 0 20p
 
@@ -231,11 +231,9 @@ xcb   xcib   xcinb  ckc    xcqb  xcqbb  vddx  0  comparator_coarse
 .meas tran tr_c trig v(ckc) val={0.1*vdd} rise=2 targ v(ckc) val={0.9*vdd} rise=2
 .meas tran tf_c trig v(ckc) val={0.9*vdd} fall=2 targ v(ckc) val={0.1*vdd} fall=2
 .meas tran dl_c trig v(clk)  val={vdd/2}  rise=2 targ v(ckc) val={vdd/2}     rise=2
-.meas tran dl_d trig v(clk)  val={vdd/2}  rise=2 targ v(ckd) val={vdd/2}     rise=2
 .meas tran ibuf avg i(vdd) from=6.5n to=36.5n
 .meas tran ckc_rise_ps param='tr_c*1e12'
 .meas tran ckc_fall_ps param='tf_c*1e12'
 .meas tran ckc_delay_ps param='dl_c*1e12'
-.meas tran ckd_delay_ps param='dl_d*1e12'
 .meas tran clkbuf_uw param='-ibuf*vdd*1e6'
 .end

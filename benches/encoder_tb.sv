@@ -88,9 +88,10 @@ module encoder_tb;
     end
   end
 
-  // ---- expected codes: a pipe written at each capture (CLK falling) ---------------------------
-  // e_*[0] is the sample captured last, e_*[1] the one that dout holds after the next rising
-  // edge. A sample captured with rst_n low, or in the pipe when rst_n falls, is expected as 0.
+  // ---- expected codes: a pipe written at each capture (CLK rising) ----------------------------
+  // e_*[0] is the word captured last, the sample of the edge before, and e_*[1] the one that
+  // dout holds after that capture's next edge. A word captured with rst_n low, or in the pipe
+  // when rst_n falls, is expected as 0.
   logic [5:0]  e_code [0:2];
   real         e_vd   [0:2];
   logic [15:0] e_fine [0:2];
@@ -109,9 +110,9 @@ module encoder_tb;
 
   initial clear_pipe();
 
-  always @(posedge clk) vd_at_edge = vd;   // the model samples on this edge
-
-  always @(negedge clk) begin
+  // the model samples vd on each rising edge and gives its word 0.5 ns later, so the word
+  // captured on an edge is the sample of the edge before
+  always @(posedge clk) begin
     for (int i = 2; i > 0; i--) begin
       e_code[i] = e_code[i-1]; e_vd[i] = e_vd[i-1]; e_fine[i] = e_fine[i-1];
       e_crs[i] = e_crs[i-1]; e_bub[i] = e_bub[i-1]; e_rst[i] = e_rst[i-1];
@@ -120,6 +121,7 @@ module encoder_tb;
     e_rst[0]  = (rst_n !== 1'b1);
     e_code[0] = e_rst[0] ? 6'd0 : ideal;
     e_vd[0]   = vd_at_edge;
+    vd_at_edge = vd;
     e_fine[0] = fine_d;
     e_crs[0]  = coarse_d;
     e_bub[0]  = bub_bit;
@@ -207,9 +209,10 @@ module encoder_tb;
     end
   endtask
 
-  // bubble choice for the sample taken on each rising edge
+  // bubble choice for the sample taken on each rising edge, made when the model gives its word
   int sample = 0;
   always @(posedge clk) begin
+    #500;
     sample++;
     side = (sample % 3 != 1) ? 0 : (((sample / 3) % 2 == 0) ? -2 : 3);
   end
@@ -241,7 +244,6 @@ module encoder_tb;
         inputs_x = 1'b1;                   // the encoder's inputs unknown
         #500 rst_n = 1'b0;                 // 1 ns after CLK falling
         #1000 rst_n = 1'b1;                // 0.5 ns before CLK rising
-        @(posedge clk); #600;
         inputs_x = 1'b0;                   // known again before the next capture
       end
     join

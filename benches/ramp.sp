@@ -23,10 +23,10 @@ vsp inp_s 0 pwl(0 0.67 20n 0.67 1300n 0.93)
 vsn inn_s 0 pwl(0 0.93 20n 0.93 1300n 0.67)
 xdut vinp vinn vrt vrb clk
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ coarse0 coarse1 coarse2 ckd vdd 0 umafold_analog
++ coarse0 coarse1 coarse2 vdd 0 umafold_analog
 * the encoder's input pins (Liberty capacitances of the synthesised netlist)
-ccl ckd 0 72f
-crl rst_n 0 224f
+ccl clk 0 69f
+crl rst_n 0 127f
 cf0 fine0 0 1.4f
 cf1 fine1 0 1.4f
 cf2 fine2 0 1.4f
@@ -47,7 +47,7 @@ cc0 coarse0 0 1.4f
 cc1 coarse1 0 1.4f
 cc2 coarse2 0 1.4f
 * the encoder, co-simulated: bridges with explicit 20 ps delays (XSPICE defaults to 1 ns)
-aenc_in [ckd rst_n fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
+aenc_in [clk rst_n fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
 + fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2]
 + [enc_ck enc_rst enc_f0 enc_f1 enc_f2 enc_f3 enc_f4 enc_f5 enc_f6 enc_f7 enc_f8 enc_f9
 + enc_f10 enc_f11 enc_f12 enc_f13 enc_f14 enc_f15 enc_c0 enc_c1 enc_c2] enc_a2d

@@ -9,7 +9,9 @@
 .subckt umafold_adc VDD VSS VINP VINN VRT VRB CLK RST_N DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5
 xana VINP VINN VRT VRB CLK
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
-+ COARSE0 COARSE1 COARSE2 CKD VDD VSS umafold_analog
-xenc CKD RST_N FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13
++ COARSE0 COARSE1 COARSE2 VDD VSS umafold_analog
+xenc CLK RST_N FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13
 + FINE14 FINE15 COARSE0 COARSE1 COARSE2 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 VDD VSS umafold_encoder
+* estimated wire load, in cells/wires.spice
+xwire CLK VSS adc_wires
 .ends umafold_adc

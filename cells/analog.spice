@@ -2,17 +2,17 @@
 * analog.spice: preprocessor, comparators and clock buffer
 * ------------------------------------------------------------------------------------------
 * FINE<s> = 1 when fine signal s is positive at the sampling edge (CLK rising), COARSE<i> = 1
-* above k = 16 (i + 1). Each comparator's output latch holds its decision through the reset
-* phase, so the encoder captures on CLK falling from CKD.
+* above k = 16 (i + 1). Each comparator's output latch holds its decision until the next one,
+* so the encoder, clocked from the CLK pin, captures it on the next rising edge.
 .include preproc.spice
 .subckt umafold_analog VINP VINN VRT VRB CLK
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
-+ COARSE0 COARSE1 COARSE2 CKD VDD VSS
++ COARSE0 COARSE1 COARSE2 VDD VSS
 xpre VINP VINN VRT VRB
 + S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N
 + S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N
 + C16P C16N C32P C32N C48P C48N VDD VSS preproc
-xclk CLK CKC CKD VDD VSS clkbuf
+xclk CLK CKC VDD VSS clkbuf
 xcf0 S0P S0N CKC FINE0 FB0 VDD VSS comparator_fine
 xcf1 S1P S1N CKC FINE1 FB1 VDD VSS comparator_fine
 xcf2 S2P S2N CKC FINE2 FB2 VDD VSS comparator_fine

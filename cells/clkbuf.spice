@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
-* clkbuf.spice: clock buffer for the comparators and the encoder
+* clkbuf.spice: clock buffer for the comparators
 * ------------------------------------------------------------------------------------------
-.subckt clkbuf CLK CKC CKD VDD VSS
+.subckt clkbuf CLK CKC VDD VSS
 
 * comparator clock
 * CKC drives the 19 comparators' clock pins and the spine, about 120 fF; the second stage is
@@ -12,12 +12,5 @@ xcan CA  CLK VSS VSS sg13_lv_nmos w=6u  l=0.13u ng=2
 xcap CA  CLK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 xcbn CKC CA  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 xcbp CKC CA  VDD VDD sg13_lv_pmos w=56u l=0.13u ng=28
-
-* encoder clock
-* the same chain, so CKD follows CKC within a few ps at every corner
-xdan DA  CLK VSS VSS sg13_lv_nmos w=6u  l=0.13u ng=2
-xdap DA  CLK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
-xdbn CKD DA  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
-xdbp CKD DA  VDD VDD sg13_lv_pmos w=56u l=0.13u ng=28
 
 .ends clkbuf

@@ -168,3 +168,8 @@ xcwc0 COARSE0 VSS cparasitic c=5f
 xcwc1 COARSE1 VSS cparasitic c=5f
 xcwc2 COARSE2 VSS cparasitic c=5f
 .ends analog_wires
+
+.subckt adc_wires CLK VSS
+* the CLK pin's branch to the encoder's clock pin, about 60 um of Metal3 and Metal4
+xcwk CLK VSS cparasitic c=12f
+.ends adc_wires

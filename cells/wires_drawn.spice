@@ -19,3 +19,6 @@
 + CKC FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13
 + FINE14 FINE15 COARSE0 COARSE1 COARSE2 VSS
 .ends analog_wires
+
+.subckt adc_wires CLK VSS
+.ends adc_wires

@@ -25,9 +25,8 @@ done
 mkdir -p "$OUT"
 rm -f "$OUT/encoder.v" "$OUT/encoder.spice" "$OUT/encoder_stat.txt" "$OUT/encoder_cosim.vvp"
 
-# Synthesis. dfflibmap puts an inverter before each falling-edge flop; opt_merge makes
-# them one. hilomap and insbuf leave no constant and no port-to-port wire for the
-# SPICE converter. No fill or decap cells: this is the logic alone.
+# Synthesis. hilomap and insbuf leave no constant and no port-to-port wire for the SPICE
+# converter. No fill or decap cells: this is the logic alone.
 yosys -q -l "$OUT/yosys.log" -p "
   read_liberty -lib $LIB
   read_slang $ROOT/rtl/encoder.sv

@@ -691,26 +691,21 @@ def clkbuf_chain(c):
 
 
 def clkbuf():
-    # the two chains are one child cell, placed as mirror images about the middle with their
-    # first stages inward, so that CKC and CKD see one layout; CLK comes down the middle from
-    # the top edge, CKC and CKD go down to the bottom edge, each port with a Metal3 pad
+    # the chain placed left for right, its first stage at the right, where CLK comes down from
+    # the top edge; CKC goes down to the bottom edge; each port with a Metal3 pad
     c = Cell("clkbuf")
     chain = clkbuf_chain(c)
     middle = CLK_GAP + CLK_CHAIN
-    tap = chain.tap
-    for side, mid, out in ((-1, "CA", "CKC"), (1, "DA", "CKD")):
-        place(c, chain, middle + side * CLK_GAP, 0.0, mirror=side < 0,
-              nets={"IN": "CLK", "MID": mid, "OUT": out})
-        xo = middle + side * (CLK_GAP + tap)
-        c.box(METAL2, xo - 0.3, 0.0, xo + 0.3, CLK_NDRAIN)
-        port(c, out, xo, 0.3)
-    c.box(METAL2, middle - CLK_GAP - 0.5, CLK_GATE - TRACK / 2, middle + CLK_GAP + 0.5,
-          CLK_GATE + TRACK / 2)
+    place(c, chain, middle - CLK_GAP, 0.0, mirror=True, nets={"IN": "CLK", "MID": "CA", "OUT": "CKC"})
+    xo = middle - (CLK_GAP + chain.tap)
+    c.box(METAL2, xo - 0.3, 0.0, xo + 0.3, CLK_NDRAIN)
+    port(c, "CKC", xo, 0.3)
+    c.box(METAL2, middle - CLK_GAP - 0.5, CLK_GATE - TRACK / 2, middle + 0.2, CLK_GATE + TRACK / 2)
     c.box(METAL2, middle - 0.2, CLK_GATE, middle + 0.2, CLK_HEIGHT)
     port(c, "CLK", middle, CLK_HEIGHT - 0.3)
-    width = 2 * middle
+    width = middle + 1.0
 
-    # rails at the edges, over their taps, and one well over both PMOS rows
+    # rails at the edges, over their taps, and one well over the PMOS row
     c.box(METAL1, 0.0, 0.0, width, CLK_VSS_TOP)
     ptap(c, 0.3, width - 0.3, CLK_VSS_TOP / 2)
     c.box(METAL1, 0.0, CLK_VDD_FOOT, width, CLK_HEIGHT)

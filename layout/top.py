@@ -277,7 +277,7 @@ TRACKS = {
             "A13P", "A13N"],
     "ch9": ["FINE0", "FINE1", "FINE2", "FINE3", "FINE4", "FINE5", "FINE6", "FINE7", "FINE8", "FINE9",
             "FINE11", "FINE10", "FINE12", "FINE13", "FINE14", "FINE15", "COARSE0", "COARSE1",
-            "COARSE2", "CKD"],
+            "COARSE2", "CLK"],
 }
 
 
@@ -563,17 +563,17 @@ def macro():
     for net, x in outputs.items():
         ch8.end(net, x, PREPROC_Y + WIRE / 2)
 
-    # clock: CLK up from the bottom edge, CKC straight up to the comparators' clock track, CKD
-    # along ch9 to the encoder
+    # clock: CLK up from the bottom edge to the clock buffer and on along ch9 to the encoder,
+    # CKC straight up to the comparators' clock track
     x, y = t.land("CLK", clock, *leaf["clkbuf"].label("CLK"), METAL3)
     t.stub("CLK", x, y, WIRE / 2)
     pins.append(("CLK", x, "south"))
+    ch9.end("CLK", x, y)
+    ch9.end("CLK", *ends["CLK"])
     x, y = t.land("CKC", clock, *leaf["clkbuf"].label("CKC"), METAL3)
     first = row[0]
     y_clock = first.leaf.label("CLK")[1]
     t.stub("CKC", x, y, t.land("CKC", first, x - first.x, y_clock, METAL2)[1])
-    ch9.end("CKD", *t.land("CKD", clock, *leaf["clkbuf"].label("CKD"), METAL3))
-    ch9.end("CKD", *ends["CLK"])
 
     for channel in (ch8, ch9):
         channel.draw()
@@ -585,9 +585,10 @@ def macro():
             t.stack(net, *place.at(3.0, y))
         t.rail(net, row[0].at(0.0, y)[1], X_MIN, X_MAX)
         x, y = leaf["clkbuf"].label(net)
-        for xs in (2.0, 15.0, 29.0, 43.0):
+        for xs in (2.0, 13.0, 19.0):
             t.stack(net, *clock.at(xs, y))
-        t.rail(net, clock.at(0.0, y)[1], X_MIN, X_MAX)
+        # the clock row's rails stop short of the encoder, whose router may use Metal5
+        t.rail(net, clock.at(0.0, y)[1], X_MIN, ENCODER[0] - 1.0)
     # encoder: its TopMetal1 straps (VSS, VDD, ... from the left) joined by TopMetal2 rails
     region = db.Region(leaf["encoder"].cell.begin_shapes_rec(t.layout.layer(*TOPMETAL1))).merged()
     straps_x = sorted(round(p.bbox().center().x / 1000, 3) for p in region.each())

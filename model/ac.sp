@@ -18,7 +18,7 @@ rclk  clk_s  clk    50
 
 xdut vinp vinn vrt vrb clk
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ coarse0 coarse1 coarse2 ckd vdd 0 umafold_analog
++ coarse0 coarse1 coarse2 vdd 0 umafold_analog
 
 .control
 * a failed analysis stops the run, so no figure is read from an older plot

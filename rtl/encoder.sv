@@ -1,7 +1,7 @@
 // umafold_encoder: output encoder of the umafold 6-bit folding-interpolating ADC.
 //
-// Inputs come from the comparators' SR latches, which change just after CLK rising
-// (the comparators evaluate on that edge) and hold for the rest of the cycle.
+// Inputs come from the comparators' output latches, which change 0.3 to 1.1 ns after CLK
+// rising (the comparators evaluate on that edge) and hold until the next decision.
 //
 //   fine[s]    fine comparator s = 0..15, 1 when ring signal s is positive. The 16 latches
 //              form a twisted-ring (Johnson) code over two folds: in an even fold at
@@ -9,12 +9,13 @@
 //   coarse[i]  coarse comparator at k = 16(i+1): a thermometer, coarse fold = its ones.
 //
 // Pipeline (latency 2 cycles from the sampling edge, CLK rising):
-//   CLK falling  capture fine and coarse                     (stage 1)
-//   CLK rising   re-register them, no logic between          (stage 2)
-//   CLK rising   one full cycle of logic into dout           (stage 3)
+//   CLK rising   capture fine and coarse, the decisions of the edge before   (stage 1)
+//   CLK rising   one full cycle of logic into dout                           (stage 2)
+// A comparator that decides late is captured as either value, which the bubble
+// correction treats as a bubble; the word is never encoded before it is registered.
 // rst_n is an asynchronous active-low reset of every register; dout reads 0 after it.
 //
-// Stage-3 logic: 3-input majority bubble correction across the twisted wrap (the
+// Stage-2 logic: 3-input majority bubble correction across the twisted wrap (the
 // neighbour below fine[0] is ~fine[15], the one above fine[15] is ~fine[0]); fold
 // parity = ~fine[0]; position p = (bits equal to fine[0]) - 1, counted rather than
 // decoded so that a bubble left over costs its own weight, not a power of two;
@@ -30,20 +31,7 @@ module umafold_encoder (
   output logic [5:0]  dout
 );
 
-  // ---- stage 1: capture on CLK falling -------------------------------------------
-  logic [15:0] fine_n;
-  logic [2:0]  coarse_n;
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      fine_n   <= '0;
-      coarse_n <= '0;
-    end else begin
-      fine_n   <= fine;
-      coarse_n <= coarse;
-    end
-  end
-
-  // ---- stage 2: re-register on CLK rising, no logic between ------------------------
+  // ---- stage 1: capture on CLK rising ---------------------------------------------
   logic [15:0] fine_p;
   logic [2:0]  coarse_p;
   always_ff @(posedge clk or negedge rst_n) begin
@@ -51,12 +39,12 @@ module umafold_encoder (
       fine_p   <= '0;
       coarse_p <= '0;
     end else begin
-      fine_p   <= fine_n;
-      coarse_p <= coarse_n;
+      fine_p   <= fine;
+      coarse_p <= coarse;
     end
   end
 
-  // ---- stage 3 logic ---------------------------------------------------------------
+  // ---- stage 2 logic ---------------------------------------------------------------
   // Bubble correction: majority of each bit with its neighbours on the twisted ring.
   logic [17:0] ring;      // ring[s+1] = fine_p[s]; ends are the twisted neighbours
   logic [15:0] fc;        // corrected fine word

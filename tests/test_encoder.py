@@ -172,8 +172,8 @@ def run_bench(sources, vectors, tmp_path):
                  "discriminating"):
         assert name in fig, f"{name} not printed"
     assert fig["vectors"] == NVEC
-    assert fig["checked"] == NVEC + 9           # stream, 4 reset checks, pulse block
-    assert fig["reset_checks"] == 7
+    assert fig["checked"] == NVEC + 8           # stream, 4 reset checks, pulse block
+    assert fig["reset_checks"] == 6
     assert fig["discriminating"] > NVEC / 2     # the 2-cycle latency is pinned
     assert fig["unknown_outputs"] == 0
     assert fig["failures"] == 0, p.stdout

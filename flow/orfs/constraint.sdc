@@ -14,14 +14,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---- Inputs: fine[15:0] and coarse[2:0] ----------------------------------------------------
-# They come from the comparators' SR latches, which the comparators set on CLK rising: they
-# settle about 1 ns after CLK rising (the comparator bench's decision time, 0.87 ns at slow)
-# and move no earlier than 0.4 ns after it (0.47 ns at fast). The encoder captures them on
-# CLK falling (stage 1): setup is checked against the falling edge 2.5 ns after the launch,
-# hold against the falling edge before it.
+# They come from the comparators' output latches, which the comparators set after their clock
+# edge and hold until their next decision; the comparators' clock comes 60 to 114 ps after the
+# CLK pin that clocks this block. They settle within 1.2 ns of CLK (the extracted coarse cell
+# decides in 1.057 ns at slow, 100 C) and move no earlier than 0.25 ns after it (the coarse
+# comparator's Q falls 0.236 ns after its own clock at fast for 2 mV in the comparator bench). The
+# encoder captures them on the next CLK rising edge, so hold is checked against the edge that
+# launched them.
 set data_in [get_ports {fine[*] coarse[*]}]
-set_input_delay -clock clk -max 1.0 $data_in
-set_input_delay -clock clk -min 0.4 $data_in
+set_input_delay -clock clk -max 1.2 $data_in
+set_input_delay -clock clk -min 0.25 $data_in
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $data_in
 # rst_n is asynchronous: its assertion needs no timing. Its release is taken to come from a
 # register on CLK rising outside the macro, 0.2-1.0 ns after the edge (an assumption;

@@ -2,12 +2,13 @@
 //
 //   vvp encoder_tb.vvp +vectors=build/encoder/vectors.hex
 //
-// Clock 200 MHz. Each vector is applied 0.5 ns after CLK rising, as the comparators'
-// SR latches would give it, and its code is expected on dout 0.5 ns after the second
-// rising edge that follows (latency 2 cycles). The inputs go X from 0.5 ns after CLK
-// falling until the next vector, so only a capture on the falling edge sees them. Reset: dout must read 0, never X or Z,
-// from the first reset on; a mid-cycle reset must clear dout with no clock edge and
-// must clear every pipeline stage. Prints "name = number" lines and DONE at the end.
+// Clock 200 MHz. The inputs go X from 0.3 ns after CLK rising, while the comparators
+// decide, and each vector is applied 1.2 ns after CLK rising, as the comparators' output
+// latches would give it, so only a capture on the next rising edge sees it. Its code is
+// expected on dout 0.5 ns after the second rising edge that follows (latency 2 cycles).
+// Reset: dout must read 0, never X or Z, from the first reset on; a mid-cycle reset must
+// clear dout with no clock edge and must clear every pipeline stage. Prints
+// "name = number" lines and DONE at the end.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -97,9 +98,14 @@ module encoder_tb;
     rst_n = 1'b1;
 
     // ---- stream of vectors, each checked two cycles later -------------------------
-    // The first two checks see the reset contents of stages 1-2, which decode to 0.
+    // The first two checks see the reset contents of dout and stage 1, which decode to 0.
     for (int n = 0; n < nvec + 2; n++) begin
-      @(posedge clk); #500;
+      @(posedge clk);
+      if (n > 0 && n < nvec) begin
+        #300; fine = 'x; coarse = 'x;
+        #200;
+      end else
+        #500;
       if (n >= 2) begin
         check(ve[n-2], $sformatf("vector %0d fine=%h coarse=%h", n - 2, vf[n-2], vc[n-2]));
         if (n >= 4 && (ve[n-2] !== ve[n-3] || ve[n-2] !== ve[n-1]))
@@ -108,11 +114,7 @@ module encoder_tb;
         reset_checks++; check(6'd0, "first cycles after reset");
       end
       if (n < nvec) begin
-        fine = vf[n]; coarse = vc[n];
-        @(negedge clk); #500;
-        fine = 'x; coarse = 'x;
-      end else begin
-        fine = vf[nvec-1]; coarse = vc[nvec-1];
+        #700; fine = vf[n]; coarse = vc[n];
       end
     end
 
@@ -135,11 +137,9 @@ module encoder_tb;
       #800;
       rst_n = 1'b1;                  // 1.5 ns after CLK falling, 1 ns before CLK rising
       @(posedge clk); #500;
-      reset_checks++; check(6'd0, "1st rising edge after the pulse (stage 2 was reset)");
+      reset_checks++; check(6'd0, "1st rising edge after the pulse (stage 1 was reset)");
       @(posedge clk); #500;
-      reset_checks++; check(6'd0, "2nd rising edge after the pulse (stage 1 was reset)");
-      @(posedge clk); #500;
-      check(HCODE, "3rd rising edge after the pulse (the held vector)");
+      check(HCODE, "2nd rising edge after the pulse (the held vector again)");
     end
 
     $display("vectors = %0d", nvec);
