@@ -43,10 +43,10 @@ It carries the records too long for transistors: the yield of 10,000 draws and t
                            FOLDERS F0..F3: 5 NMOS pairs -> X -> PMOS cascode -> rppd to VSS
                                                    v
                            RING (rppd, x4, closes on -F0), equal-delay taps: 16 fine signals
- CLK --> CLKBUF --+--> 16 FINE comparators (PMOS input) + SR latch --> FINE[15:0]
-                  +--> 3 COARSE comparators on delayed string taps k = 16, 32, 48 --> COARSE[2:0]
-                  +--> ENCODER (rtl/encoder.sv): bubble correction with the twisted wrap, Johnson
-                       to binary, coarse/fine synchronisation, 2 cycles of latency --> DOUT[5:0]
+ CLK -+-> CLKBUF --+--> 16 FINE comparators (PMOS input) + SR latch --> FINE[15:0]
+      |            +--> 3 COARSE comparators on delayed string taps k = 16, 32, 48 --> COARSE[2:0]
+      +-> ENCODER (rtl/encoder.sv): the 19 outputs captured on CLK rising, bubble correction with
+          the twisted wrap, Johnson to binary, coarse/fine synchronisation, 2 cycles --> DOUT[5:0]
  BIAS: rppd from VRT into a diode NMOS; folder sources and cascode gates from PMOS diodes (follow VDD)
 ```
 

@@ -34,10 +34,10 @@ with the fine MSB and registers the output two cycles after the sampling edge.
                            FOLDERS F0..F3: 5 NMOS pairs -> X -> PMOS cascode -> rppd to VSS
                                                    v
                            RING (rppd, x4, closes on -F0), equal-delay taps: 16 fine signals
- CLK --> CLKBUF --+--> 16 FINE comparators (PMOS input) + SR latch --> FINE[15:0]
-                  +--> 3 COARSE comparators on delayed string taps k = 16, 32, 48 --> COARSE[2:0]
-                  +--> ENCODER (rtl/encoder.sv): bubble correction with the twisted wrap, Johnson
-                       to binary, coarse/fine synchronisation, 2 cycles of latency --> DOUT[5:0]
+ CLK -+-> CLKBUF --+--> 16 FINE comparators (PMOS input) + SR latch --> FINE[15:0]
+      |            +--> 3 COARSE comparators on delayed string taps k = 16, 32, 48 --> COARSE[2:0]
+      +-> ENCODER (rtl/encoder.sv): the 19 outputs captured on CLK rising, bubble correction with
+          the twisted wrap, Johnson to binary, coarse/fine synchronisation, 2 cycles --> DOUT[5:0]
  BIAS: rppd from VRT into a diode NMOS; folder sources and cascode gates from PMOS diodes (follow VDD)
 ```
 
@@ -248,10 +248,11 @@ typical Liberty, before placement); routed by the kit's stock OpenROAD flow in a
 
 ## 7. Timing and latency
 
-The comparators sample on the rising edge of CLK. The encoder captures their latches on the
-falling edge, re-registers them on the next rising edge and spends one full cycle of logic into
-the DOUT registers, so DOUT holds the code of a sampling edge after the second rising edge that
-follows it. The comparator figures below are from the comparator bench (schematic, umafold,
+The comparators sample on the rising edge of CLK, and each output latch holds its decision until
+the next one. The encoder, clocked from the CLK pin, captures the 19 latches on the next rising
+edge and spends one full cycle of logic into the DOUT registers, so DOUT holds the code of a
+sampling edge after the second rising edge that follows it. CLK must run for at least one cycle
+before RST_N is released, so that the first capture after the reset takes decided latches. The comparator figures below are from the comparator bench (schematic, umafold,
 comparator at slow, tt and fast).
 
 | figure | slow | tt | fast |
@@ -265,14 +266,17 @@ After power-up, codes are wrong until the bias lines have charged the mirrors' g
 reference current. The power-up time is not specified, and every figure in this datasheet is read
 from the operating point.
 
-At 200 MHz and a 50 % duty cycle the latches must settle within the 2.5 ns high phase, and at slow
-they do so about 1.5 ns early. The fine signals lag the input pins by 2.52 ns at slow, 100 C, the
+A comparator's output moves no earlier than 0.24 ns after its clock edge (coarse comparator at
+fast, schematic, umafold, comparator) and settles within 1.06 ns (extracted coarse cell at slow,
+100 C), and the encoder
+captures it a full cycle later, so a decision that comes late is taken as either value and
+corrected as a bubble. The fine signals lag the input pins by 2.52 ns at slow, 100 C, the
 coarse taps by 2.61 ns, and the fine signals lie within 24 ps of each other (schematic, umafold,
 bw at slow, 100 C); on the extracted core they lie within 54 ps (make extracted). The exhaustive encoder test (4352 vectors against an independent reference,
 RTL and gate netlist in Icarus) checks the 2-cycle latency and the reset.
 
 The encoder's timing comes from its routed block (the kit's stock OpenROAD flow at 5.0 ns in a
-fixed die of 350.4 x 30.24 um, 322 logic cells, routed once by `make build`), timed with its OpenRCX parasitics at the kit's slow (1.08 V, 125 C) and
+fixed die of 350.4 x 30.24 um, 243 logic cells, routed once by `make build`), timed with its OpenRCX parasitics at the kit's slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty, one at a time, with a 5 % derate (umafold, encoder_flow).
 
 | figure | limit | value |

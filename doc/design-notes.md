@@ -552,8 +552,8 @@ the real impedances, so tl_sigma carries it.
   comparators; a .noise estimate of comparator noise.
 
 ## Encoder
-What was built: rtl/encoder.sv (falling-edge capture, rising-edge re-register, one cycle of
-logic into DOUT; latency 2), the reference tests/encoder/reference.py, the exhaustive Icarus
+What was built: rtl/encoder.sv (rising-edge capture of the comparator word, one cycle of logic
+into DOUT; latency 2; until the fourth plan a falling-edge capture and a rising-edge re-register), the reference tests/encoder/reference.py, the exhaustive Icarus
 bench tests/encoder/encoder_tb.sv (RTL and the synthesised gate netlist), the transistor
 netlist build (flow/build_encoder.sh, flow/verilog_to_spice.py) with its check
 tests/encoder/netlist_check.sp, and the d_cosim wrapper rtl/encoder_cosim.sv with its check
@@ -563,14 +563,14 @@ tests/encoder/cosim_check.sp. All run by tests/test_encoder.py.
 
 | figure | value | source |
 |---|---|---|
-| cells | 161 (44 sg13g2_dfrbpq_1) | Yosys, typical Liberty 1.20 V 25 C, flow/build_encoder.sh |
-| area | 3385.6 um2 (flip-flops 2155.5) | same, Liberty cell area, no fill, no placement |
+| cells | 141 (25 sg13g2_dfrbpq_1) | Yosys, typical Liberty 1.20 V 25 C, flow/build_encoder.sh |
+| area | 2449.4 um2 (flip-flops 1224.7) | same, Liberty cell area, no fill, no placement |
 | exhaustive bench | 4352 vectors, 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist, encoder_tb.sv |
 | transistor netlist | codes 0, 0, 37, 37, 26, 26 as expected, no level outside 10 % of a rail | netlist_check.sp, kit cells, tt, 1.2 V, 27 C (schematic, no wire loads) |
-| encoder power | 0.36 mW | same run, mean VDD current 10-30 ns; data change twice, so it is the clock's share |
-| clock load on CKD | 72 fF (25 flip-flop clock pins + 1 inverter, before wire) | typical Liberty pin capacitances |
-| RST_N load | 224 fF (44 reset pins) | same |
-| cosim DOUT delay | 60 ps after CKD rising (3 x 20 ps) | cosim_check.sp |
+| encoder power | 0.249 mW (0.358 with 44 flip-flops) | same run, mean VDD current 10-30 ns; data change twice, so it is the clock's share |
+| clock load | 69 fF (25 flip-flop clock pins, before wire) | typical Liberty pin capacitances |
+| RST_N load | 127 fF (25 reset pins) | same |
+| cosim DOUT delay | 60 ps after CLK rising (3 x 20 ps) | cosim_check.sp |
 
 ### Failures met, with cause and fix
 
@@ -644,12 +644,12 @@ gives the block as built.
 | Figure | Value |
 |---|---|
 | die | 350.4 x 30.24 um (10,596 um2); core x = 4.8 to 345.6, y = 3.78 to 26.46 um, 6 rows |
-| cells | 322 with transistors (44 flip-flops, 14 clock-tree buffers of at most buf_4, 44 port and hold buffers) and 863 fill cells; 4763 um2 of cells, 62 % of the core |
+| cells | 243 with transistors (25 flip-flops, 5 clock-tree buffers of buf_4, 19 hold delay cells, 10 repair buffers) and 1245 fill cells; 3320 um2 of cells, 43 % of the core |
 | supplies | TopMetal1 straps 2.2 um wide, y = 3.15 to 27.09 um, left edges at x = 17.3, 92.9, 168.5, 244.1, 319.7 (VSS) and 55.1, 130.7, 206.3, 281.9 (VDD), over the rows' Metal1 rails |
-| timing | setup +0.429 ns (slow), hold +0.197 ns (fast), 0 route violations (encoder_flow) |
-| LVS, DRC | the GDS matches encoder_routed.spice in signoff's LVS and is clean in the kit's DRC deck (density and antenna rules aside), in a configuration under build/ run by hand, not in CI |
-| transistors at tt | tests/encoder/netlist_check.sp on encoder_routed.spice: codes 0, 37, 37, 26, 26 as expected, no bad level, 566 uW against 358 uW for the synthesised netlist (no wires in either) |
-| clock pin load | one sg13g2_buf_4 input, 3.7 fF (typical Liberty), and the wire to it |
+| timing | setup +0.530 ns (slow), hold +0.194 ns (fast), 0 route violations (encoder_flow) |
+| LVS, DRC | checked inside the macro (umafold_adc: LVS against cells/adc.spice with encoder_routed.spice, the kit's DRC deck); the block alone was checked by hand in its 44-flip-flop form only |
+| transistors at tt | in its 44-flip-flop form, tests/encoder/netlist_check.sp on encoder_routed.spice read 566 uW against 358 uW for the synthesised netlist (no wires in either); in this form the block cut out of the extracted macro reads about 0.65 mW with the macro's own comparator outputs (a scratch bench, doc/attempts/power_macro.md) |
+| clock pin load | one sg13g2_buf_4 input, 3.7 fF (typical Liberty), and the wire to it, on the macro's CLK pin |
 
 The pins are Metal4, 0.3 um wide and 0.8 um long, on the die's edge, at the x given (their
 centres).
@@ -662,12 +662,11 @@ centres).
 | rst_n | south (y = 0) | 147.84 |
 | dout[k], k = 0 to 5 | south | 156.96 + 9.12 k (156.96 to 202.56) |
 
-The analog benches keep the synthesised netlist, build/encoder/encoder.spice. The routed one holds
-2906 transistors against 2214, and its netlist check took 107 s of ngspice against 85 s, in a CI
-already over its CPU budget. Its clock tree draws more, as the table shows: the power row (4.63 mW
-at tt) therefore leaves out about 0.2 mW of the encoder, an estimate from the netlist check that
-would put the row near 4.8 mW, still within 5 mW. The same estimate says that CKD drives about
-4 fF and its wire in place of the 100 fF that the comparator bench assumes.
+The analog benches keep the synthesised netlist, build/encoder/encoder.spice, so the schematic
+power row leaves out the routed block's clock tree, buffers and wires. The drawn macro's own power
+row (umafold_adc, power_macro) reads them on the extracted macro; it showed the estimate made here
+in the 44-flip-flop form (about 0.2 mW more, a row near 4.8 mW) to be 0.6 mW short (section
+"Rising-edge capture and the drawn macro's power").
 
 Failures met while building the block, with cause and fix:
 
@@ -687,10 +686,56 @@ Failures met while building the block, with cause and fix:
    14 violations in one run (another run of nearly the same netlist cleared them in four
    iterations). Six rows route in three iterations, and the flow takes about 3.5 CPU-minutes.
 
+### Rising-edge capture and the drawn macro's power (fourth plan)
+
+The power row read on the extracted macro (umafold_adc, macro_power) gave 5.51 mW at tt against
+5 mW, where the schematic bench with the synthesised, unplaced encoder gave 4.87 mW. The cause was
+the encoder: 0.99 mW in the extracted macro against its 0.4 mW budget, split by giving each block's
+devices their own branch from VDD in a copy of the extracted netlist. Its 44 flip-flops cost about
+0.32 mW in clock energy alone, the clock tree (13 sg13g2_buf_4, 4 load cells, 19 cloned clock
+inverters) and the port and repair buffers added about 0.2 mW, and its wires 0.40 mW. The clock
+buffer's encoder chain, a copy of the comparator chain, drove one buffer input and 43 fF. The
+fourth plan (its own page) and its review (design review, Y1-Y4) set the fix, and
+doc/attempts/power_macro.md records the three attempts with their figures.
+
+- The encoder captures the 19 comparator outputs on CLK rising, a full cycle after they were
+  launched, and decodes them into DOUT on the next edge: 25 flip-flops, the same latency and the
+  same DOUT timing. The first form of the plan registered the code alone (12 flip-flops, 5.02 mW
+  on the macro), and the review showed that a late decision then reaches the code's bits in
+  different cycles.
+- The encoder's clock tree is fed from the CLK pin, and the clock buffer keeps its comparator
+  chain alone (23.6 x 11.1 um, 262 um2; CKC edge 57.8 ps at slow, 100 C, signoff/clkbuf.toml).
+- The flow maps for area, buffers no port, adds no clock load cells and places for wire length at
+  85 % density: 243 logic cells (25 flip-flops, 19 hold delay cells on the comparator inputs), 43 %
+  of the core, setup slack +0.530 ns (slow), hold slack +0.194 ns (fast), 0 route violations
+  (encoder_flow).
+- The exhaustive bench now drives X from 0.3 ns after CLK rising and each vector from 1.2 ns, as
+  the comparators give it, so only a rising-edge capture a cycle later sees it, and the reset
+  pulse is followed by one cycle of 0 and then the held word. Five mutants in scratch copies fail
+  it: a falling-edge capture (1903 failures), stage 1 without reset (3), dout without reset (4),
+  stage 1 with a synchronous reset (1) and one more stage (1905). The bench around the model
+  records each word at the rising edge that captures it and reads 0 failures of 1050 checks.
+
+Failures met on the way, with cause and fix:
+
+1. **A block that routed on Metal5 was shorted to the clock row's rails.** The clock buffer's
+   Metal5 rails ran from edge to edge across the encoder at the buffer's rail heights. The old
+   block used no Metal5 there by chance; a block placed with other settings did, and the
+   macro's LVS failed. Fix: the clock row's rails stop 1 um short of the encoder.
+2. **Hold delay cells on every input.** The comparators' outputs move 0.24 ns after their clock
+   at fast (the coarse comparator for 2 mV, 60 ps more from the CLK pin), while the encoder's
+   clock tree has three levels. One minimum input delay serves both corners, so the flow pads the
+   19 inputs for the slow Liberty, where the tree reads 0.49 ns. They cost an estimated 0.05 mW and
+   stay.
+3. **A flatter clock tree drew more.** Clustering all 25 sinks under buf_8 or buf_16 read 0.68 and
+   0.78 mW for the encoder alone against 0.65 to 0.68 mW with the tree of buf_4.
+
 ### Open
 
 - The transistor check runs at tt only; the power bench takes the encoder at tt, as synthesised
   (see "The placed block").
+- The drawn macro reads 5.10 mW at tt (pending, power_macro): the encoder about 0.65 mW, the
+  comparators 0.74 mW and the preprocessor 3.59 mW are each over their budgets.
 
 ## Measurement package
 What was built: measure/transfer.py (static transfer from a wrdata DC sweep), measure/codes.py
@@ -1816,18 +1861,19 @@ around the model reports 180 failures (the faults check of `signoff run signoff/
 
 ### Clock buffer
 
-The clock buffer (cells/clkbuf.spice) is drawn by clkbuf() in the same script as one chain cell
-placed twice, as mirror images about the middle of the cell, so that CKC and CKD see the same
-devices and wires. Each chain has its first stage at the middle and its second stage outward. The
-NMOS sit over the VSS rail with their sources tied straight into it, and the PMOS are drawn upside
-down under the VDD rail, so that every gate meets its partner on one Metal2 track between the rows
-(CLK for the first stages, the chain's inner node for the second). Each stage's drains leave to a
-Metal2 track on the rail side, and the two tracks are joined by Metal1 risers, at both ends of the
-second stage, so that its output current crosses half a row at most. CLK comes down the middle
-from the top edge, and CKC and CKD leave the NMOS drain tracks for the bottom edge. Each port ends
-in a Metal3 landing pad, and Metal3 and above hold nothing else.
+The clock buffer (cells/clkbuf.spice) is one chain, CLK to CKC, drawn by clkbuf() in the same
+script as a chain cell placed left for right, its first stage at the right, where CLK comes down
+from the top edge. Until the fourth plan the cell held a second, equal chain for the encoder
+(CKD), placed as the mirror image of the first about the middle; the encoder's clock tree is now
+fed from the CLK pin (section "Encoder"). The NMOS sit over the VSS rail with their sources tied
+straight into it, and the PMOS are drawn upside down under the VDD rail, so that every gate meets
+its partner on one Metal2 track between the rows (CLK for the first stage, the chain's inner node
+for the second). Each stage's drains leave to a Metal2 track on the rail side, and the two tracks
+are joined by Metal1 risers, at both ends of the second stage, so that its output current crosses
+half a row at most. CKC leaves the NMOS drain track for the bottom edge. Each port ends in a
+Metal3 landing pad, and Metal3 and above hold nothing else.
 
-The cell is 45.2 um wide and 11.1 um tall (502 um2, CELL.area_um2). Its ports are these, in the
+The cell is 23.6 um wide and 11.1 um tall (262 um2, CELL.area_um2). Its ports are these, in the
 cell's own coordinates.
 
 | Port | Layer | Place (um) |
@@ -1836,23 +1882,20 @@ cell's own coordinates.
 | VDD | Metal1 rail, whole width | y = 9.8 to 11.1 |
 | CLK | Metal3 pad 0.6 x 0.6, top edge | centre (22.6, 10.8) |
 | CKC | Metal3 pad 0.6 x 0.6, bottom edge | centre (8.77, 0.3) |
-| CKD | Metal3 pad 0.6 x 0.6, bottom edge | centre (36.43, 0.3) |
 
 signoff/clkbuf.toml holds one row, ckc_edge: the slower of CKC's 10-90 % rise and fall, at most
 60 ps, at tt, slow, fast and slow at 100 C (its own corner slow_hot, the slowest edge). The bench
-(benches/cell_clkbuf.sp) drives CLK from 50 Ohm with 50 ps edges and loads CKC with the clock gates
+(benches/cell_clkbuf.sp) drives CLK from 50 Ohm with 50 ps edges, loads CKC with the clock gates
 of 16 fine and 3 coarse comparators as transistors, with their sources and drains on the rails,
-and the 40 fF of wire that cells/analog.spice gives, and CKD with the 100 fF that the comparator
-bench takes for the encoder's clock. `signoff run -j 2 signoff/clkbuf.toml` (DRC clean, LVS match,
-SIGNOFF PASS) read these figures on the extracted cell, in ps.
+and the 40 fF of wire that cells/analog.spice gives, and loads CLK with 15 fF for the encoder's
+clock branch. `signoff run -j 2 signoff/clkbuf.toml` (DRC clean, LVS match, SIGNOFF PASS) read
+these figures on the extracted cell, in ps; with the second chain the edge read 58.1 ps at slow,
+100 C.
 
 | Figure | tt | slow | fast | slow, 100 C |
 |---|---|---|---|---|
-| CKC edge (the row) | 39.9 | 54.4 | 33.6 | 58.1 |
-| CKD edge | 40.0 | 56.6 | 32.5 | 60.3 |
-| CLK to CKC | 77.2 | 113.5 | 60.1 | 113.5 |
-| CLK to CKD | 77.8 | 115.7 | 59.8 | 115.7 |
-| CKD after CKC | 0.6 | 2.2 | -0.3 | 2.2 |
+| CKC edge (the row) | 39.6 | 54.1 | 33.4 | 57.8 |
+| CLK to CKC | 76.2 | 112.2 | 59.4 | 112.4 |
 
 Three drawings failed on the way.
 
