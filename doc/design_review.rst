@@ -14,14 +14,14 @@ its SNDR row, with model and bandwidth runs on copies of it. The third plan (its
 third plan, SNDR at the worst corner") was then reviewed before sizing by one reviewer who had
 only the specification, the plans and the kit's device tables, by hand (X1-X7). U1 is a power-up
 sequence of the extracted macro that no bench starts from. P1 is the power of the drawn macro,
-which no bench read before. The fourth plan (its own page, "umafold: fourth plan, power of the
-drawn macro") was reviewed before its changes were made by one reviewer who had only the
-specification and that plan, with Liberty look-ups and small simulations of the reviewer's own
-(Y1-Y4). Each row below gives
-the failing case, its severity, the fix or the reason for none, and the test or run that covers
-it. Severity is high where a binding row fails, medium where a budget or a project row fails,
-and low where only a margin shrinks. Figures and states stand in the README's results table and
-in signoff/pending.
+which no bench read before, and P2 the documents that still gave the schematic's figure. The
+fourth plan (its own page, "umafold: fourth plan, power of the drawn macro") was reviewed before
+its changes were made by one reviewer who had only the specification and that plan, with Liberty
+look-ups and small simulations of the reviewer's own (Y1-Y4). Each row below gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
+Severity is high where a binding row fails, medium where a budget or a project row fails, and low
+where only a margin shrinks. Figures and states stand in the README's results table and in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +281,12 @@ in signoff/pending.
      - high
      - encoder with 25 flip-flops, clocked from CLK; second clock chain removed
      - power_macro on the extracted macro (umafold_adc)
+   * - P2
+     - README and datasheet gave power as met at 4.87 mW, the schematic's figure; the drawn macro
+       reads 5.09 mW
+     - medium
+     - both give 5.09 mW, missed, from the extracted macro
+     - power_macro; pending row
    * - Y1
      - the code registered alone: a late decision reaches the code's upper and lower bits in
        different cycles, so one sample reads up to 32 codes off

@@ -97,7 +97,7 @@ come from its block runs on the schematic netlist at the same point. Each row na
 | sndr, 10th percentile of 40 draws | 33 dB (stretch 35) | 32.99 dB at slow, 100 C, missed | 33.52 (tt, 100 C), 33.88 (fast, 100 C), 34.03 (slow, 0 C), 34.51 (tt, 0 C), 34.89 dB (fast, 0 C) | model | umafold, model |
 | the same on the extracted core | 33 dB | 31.94 dB at slow, 100 C, missed | not run elsewhere | model on extracted block runs | make extracted-model |
 | bw_folded, out of reach in the lock | 400 MHz | 77.7 MHz at slow, 100 C (delay spread 23.5 ps) | 66.8 MHz and 54.0 ps extracted | schematic; extracted | umafold, bw; make extracted |
-| power at tt, encoder included | 5 mW (stretch 3.5) | 4.87 mW | - | schematic, encoder as kit cells | umafold, power |
+| power at tt, encoder included | 5 mW (stretch 3.5) | 5.09 mW at tt, missed | 4.87 mW on the schematic netlist, encoder as kit cells (umafold, power, run of d6e719b) | extracted macro, encoder as kit transistors | umafold_adc, macro_power (signoff sim on 75d41bc) |
 | model_agreement at tt | 0.15 LSB | 0.0064 LSB | - | model against schematic | umafold, model |
 | encoder_bench, encoder_reset | 0, 0 | 0 failed of 1050 checks, 0 unknown bits | - | model (static, tt) with the RTL | umafold, encoder_tb |
 | encoder_period, slacks, route | 5 ns, 0, 0 | 5 ns; setup +0.429 (slow) ns, hold +0.197 (fast) ns; 0 violations | - | routed layout, OpenRCX, kit Liberty slow and fast, 5 % derate | umafold, encoder_flow |
@@ -135,9 +135,10 @@ the rows above are read on (`make wire-loads`, pending macro_layout). The
 crossings (slow and cold, fast and hot at low supply, passives against transistors) were run on the
 second gain chain and are recorded in the design notes; they were not run again on the third.
 
-The rows still missed are in signoff/pending, with their best figures: bw_folded (out of reach in
-the lock, three attempts in doc/attempts/bw_folded.md), headroom and inl_systematic (three attempts
-each in doc/attempts/), and the model's SNDR on the extracted core. The design's history, the third
+The rows still missed are in signoff/pending, with their best figures: power_macro (5.09 mW on the
+extracted macro against 5, three attempts in doc/attempts/power_macro.md), bw_folded (out of reach
+in the lock, three attempts in doc/attempts/bw_folded.md), headroom and inl_systematic (three
+attempts each in doc/attempts/), and the model's SNDR on the extracted core. The design's history, the third
 plan and its review are in doc/plan_sndr.md, doc/design_review.rst and the design notes.
 
 ## 4. Set-up and use

@@ -112,9 +112,9 @@ the same point. Each figure is the worst of the row's points, and names it.
 | sndr, extracted core | dB | at least 33 | 31.94 (slow, 100 C) | missed | model on the extracted core's block runs | make extracted-model, outside CI |
 | bw_folded | MHz | at least 400 | 77.7 (slow, 100 C; delay spread 23.5 ps) | missed, out of reach in the lock | schematic | umafold, bw at slow, 100 C |
 | bw_folded, extracted core | MHz | at least 400 | 66.8 (slow, 100 C; delay spread 54.0 ps) | missed | extracted | make extracted, outside CI |
-| power | mW | at most 5 | 4.87 (tt) | met | schematic, encoder as kit cells | umafold, power at tt |
+| power | mW | at most 5 | 5.09 (tt), row power_macro; the locked row reads 4.87 on the schematic netlist (umafold, power at tt, run of d6e719b) | missed | extracted macro, encoder as kit transistors | umafold_adc, macro_power at tt (signoff sim on 75d41bc) |
 | sndr_stretch | dB | at least 35 (stretch) | 32.99 (slow, 100 C) | missed, gates nothing | model | umafold, model |
-| power_stretch | mW | at most 3.5 (stretch) | 4.87 | missed, gates nothing | schematic, encoder as kit cells | umafold, power at tt |
+| power_stretch | mW | at most 3.5 (stretch) | 5.09 | missed, gates nothing | extracted macro, encoder as kit transistors | umafold_adc, macro_power at tt (signoff sim on 75d41bc) |
 | function_tt | codes | 0 | 0 | met | schematic, encoder RTL co-simulated | umafold, ramp at tt |
 | model_agreement | LSB rms | at most 0.15 | 0.0064 (tt) | met | model against schematic | umafold, model at tt |
 | encoder_bench | checks | 0 | 0 of 1050 (348 bubbles, every code) | met | model (static, tt) and encoder RTL (Icarus) | umafold, encoder_tb |
@@ -156,10 +156,14 @@ their offsets), and by 1.1 dB when the same block runs read the extracted core, 
 pole after the folds (1.06 ns against 0.81 ns at slow, 100 C). The noise estimate moves the 10th
 percentile by 0.05 dB. Three attempts at the worst point are recorded.
 
-Two locked rows and three of the project's own rows are missed, and each stays on the pending
-list with its best figure. The coarse comparator's decision at slow, 100 C reads 1.057 ns on the
-extracted cell against 1 ns, after three attempts at slow, 0 C.
+Three of the specification's rows (sndr, bw_folded, and power as the drawn macro reads it) and
+three of the project's own rows are missed, and each stays on the pending list with its best
+figure. The coarse comparator's decision at slow, 100 C reads 1.057 ns on the extracted cell
+against 1 ns, after three attempts at slow, 0 C.
 
+- power reads 5.09 mW at tt on the extracted macro, with the routed encoder as kit transistors,
+  against 5 mW (row power_macro). Three attempts are recorded; the encoder, the comparators and
+  the preprocessor each draw more than their budgets.
 - bw_folded reads 77.7 MHz on the schematic and 66.8 MHz on the extracted core, against 400 MHz.
   The lock marks it out of reach with three recorded attempts. The third gain chain doubled the
   pole after the folds, which sets the SNDR, and paid for it with preamp current, so the pole ahead
@@ -169,9 +173,13 @@ extracted cell against 1 ns, after three attempts at slow, 0 C.
 - inl_systematic reads 0.809 mV at the same point against 0.6 mV, and 0.376-0.579 mV at the other
   11 points, because those end quads give less gain there. Three attempts are recorded.
 
-The stretch rows are missed and gate nothing: power 4.87 mW against 3.5, SNDR 32.99 dB against 35.
+The stretch rows are missed and gate nothing: power 5.09 mW against 3.5, SNDR 32.99 dB against 35.
 
 ## 5. Power
+
+The drawn macro reads 5.09 mW at tt on its extracted layout against the specification's 5 mW, so
+the row is missed and stands on the pending list with three recorded attempts. The table below is
+of the schematic netlist.
 
 The power bench converts a -0.5 dBFS sine at 25 MHz with the whole macro at tt, 1.2 V and
 200 MS/s, and averages the supply and reference currents over 40 ns, one period of the sine.

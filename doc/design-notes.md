@@ -734,8 +734,9 @@ Failures met on the way, with cause and fix:
 
 - The transistor check runs at tt only; the power bench takes the encoder at tt, as synthesised
   (see "The placed block").
-- The drawn macro reads 5.10 mW at tt (pending, power_macro): the encoder about 0.65 mW, the
-  comparators 0.74 mW and the preprocessor 3.59 mW are each over their budgets.
+- The drawn macro reads 5.09 mW at tt (pending, power_macro; signoff sim of 75d41bc): the
+  encoder about 0.65 mW, the comparators 0.74 mW and the preprocessor 3.59 mW are each over their
+  budgets.
 
 ## Measurement package
 What was built: measure/transfer.py (static transfer from a wrdata DC sweep), measure/codes.py

@@ -41,7 +41,8 @@ of the 19 comparator outputs (25 flip-flops, 44 before), area mapping, wire-leng
 placement; then the clock buffer's encoder chain removed and the encoder's clock tree fed from the
 CLK pin. Figures on the whole extracted macro: 5.19 mW with the clock buffer as it was, 5.12 mW
 without its encoder chain; the encoder alone reads 0.65 to 0.68 mW over four place-and-route
-settings. The landed design's figure is in the README's results table and in signoff/pending.
+settings. The landed design reads 5.09 mW (`signoff sim signoff/umafold_adc.toml macro_power
+--corner tt` on 75d41bc), the figure in the README's results table and in signoff/pending.
 
 ## 5. Why the row stays out of reach without touching the analog chain
 
