@@ -81,7 +81,7 @@ the script of its plots (doc/plots.py), the design notes, the review table
 ## 3. Results
 
 Every figure below comes from the CI's `signoff run` of the configuration named, on a clean clone of
-d6e719b, or from the make target named. "Schematic" means signoff/umafold.toml's netlist: the
+b470d47, or from the make target named. "Schematic" means signoff/umafold.toml's netlist: the
 ladder and bias from their extracted layouts, the other leaves as schematics, with estimated wire
 loads between the blocks (10 fF on every comparator input). "Extracted" means every drawn leaf
 from its extracted layout, as in signoff/core.toml and the targets outside CI. The model's figures
@@ -97,10 +97,10 @@ come from its block runs on the schematic netlist at the same point. Each row na
 | sndr, 10th percentile of 40 draws | 33 dB (stretch 35) | 32.99 dB at slow, 100 C, missed | 33.52 (tt, 100 C), 33.88 (fast, 100 C), 34.03 (slow, 0 C), 34.51 (tt, 0 C), 34.89 dB (fast, 0 C) | model | umafold, model |
 | the same on the extracted core | 33 dB | 31.94 dB at slow, 100 C, missed | not run elsewhere | model on extracted block runs | make extracted-model |
 | bw_folded, out of reach in the lock | 400 MHz | 77.7 MHz at slow, 100 C (delay spread 23.5 ps) | 66.8 MHz and 54.0 ps extracted | schematic; extracted | umafold, bw; make extracted |
-| power at tt, encoder included | 5 mW (stretch 3.5) | 5.09 mW at tt, missed | 4.87 mW on the schematic netlist, encoder as kit cells (umafold, power, run of d6e719b) | extracted macro, encoder as kit transistors | umafold_adc, macro_power (signoff sim on 75d41bc) |
+| power at tt, encoder included | 5 mW (stretch 3.5) | 5.09 mW at tt, missed | 4.64 mW on the schematic netlist, encoder as kit cells (umafold, power) | extracted macro, encoder as kit transistors | umafold_adc, macro_power |
 | model_agreement at tt | 0.15 LSB | 0.0064 LSB | - | model against schematic | umafold, model |
 | encoder_bench, encoder_reset | 0, 0 | 0 failed of 1050 checks, 0 unknown bits | - | model (static, tt) with the RTL | umafold, encoder_tb |
-| encoder_period, slacks, route | 5 ns, 0, 0 | 5 ns; setup +0.429 (slow) ns, hold +0.197 (fast) ns; 0 violations | - | routed layout, OpenRCX, kit Liberty slow and fast, 5 % derate | umafold, encoder_flow |
+| encoder_period, slacks, route | 5 ns, 0, 0 | 5 ns; setup +0.530 (slow) ns, hold +0.194 (fast) ns; 0 violations | - | routed layout, OpenRCX, kit Liberty slow and fast, 5 % derate | umafold, encoder_flow |
 
 The project's own rows, from the design review, are these.
 
@@ -109,11 +109,11 @@ The project's own rows, from the design review, are these.
 | end_t1, end_t63 at tt | +-0.25 LSB | -0.23, +0.23 LSB | - | schematic | umafold, static |
 | inl_systematic | 0.6 mV | 0.81 mV at fast, 1.08 V, 100 C, missed | 0.38-0.58 mV at the other 11 points | schematic | umafold, static |
 | headroom | +50 mV | -41.8 mV at fast, 1.08 V, 100 C, missed | met at 2 of 12 points | schematic | umafold, headroom |
-| comp_decision, comp_function | 1 ns, 0 | 0.796 ns at slow | 0.517 ns at tt, 0.432 ns at fast; no wrong decision | schematic | umafold, comparator |
-| comp_input_cap, comp_kick | 18 fF, 2 mV | 7.11 fF at slow, 1.58 mV at fast | 7.00-7.04 fF, 1.40-1.49 mV | schematic | umafold, comparator |
+| comp_decision, comp_function | 1 ns, 0 | 0.795 ns at slow | 0.517 ns at tt, 0.432 ns at fast; no wrong decision | schematic | umafold, comparator |
+| comp_input_cap, comp_kick | 18 fF, 2 mV | 7.04 fF at fast, 1.58 mV at fast | 6.95-7.00 fF, 1.40-1.49 mV | schematic | umafold, comparator |
 | each drawn leaf's own row | per cell | met at tt, slow and fast, DRC clean, LVS match | - | extracted | signoff/{cell}.toml |
 | comparators' decision, cell alone | 1 ns | coarse 1.057 ns at slow, 100 C, missed | coarse 0.960 (slow), fine 0.997 (slow, 100 C), 0.961 (slow) | extracted | comparator_fine, comparator_coarse |
-| clock buffer's CKC edge | 60 ps | 58.1 ps at slow, 100 C | 54.4 (slow), 39.9 (tt), 33.6 ps (fast) | extracted | clkbuf |
+| clock buffer's CKC edge | 60 ps | 57.8 ps at slow, 100 C | 54.1 (slow), 39.6 (tt), 33.4 ps (fast) | extracted | clkbuf |
 | held_codes, the macro | 0 wrong | 0 at tt, slow and fast (k = 15.5 and 16.5) | - | extracted macro, encoder as kit cells | umafold_adc |
 
 The model's SNDR misses its row by 0.01 dB on the schematic leaves since the comparators were
@@ -127,8 +127,8 @@ The figures that the plans ask besides the rows: gain from vd to the weakest rin
 slow, 100 C (plan 5); fold width 4.8-5.1 LSB at every point; fine comparator offset 4.44 mV rms at
 slow (third plan 5.5 mV); the 19 comparators take 0.73 mW at tt with every Q toggling (third plan
 0.55 mW). One quad's offset over 300 mismatch samples reads 1.75 mV at slow, 100 C on the
-transistors and 1.80 mV in the model's draw (`make quad-mismatch`). The encoder has 161 cells and
-3386 um2 (Yosys, typical Liberty) and passes 4352 vectors against an independent reference. The
+transistors and 1.80 mV in the model's draw (`make quad-mismatch`). The encoder has 141 cells and
+2449 um2 (Yosys, typical Liberty) and passes 4352 vectors against an independent reference. The
 macro is drawn whole, 427.5 x 663.0 um (0.283 mm2), with its cells taking about a third of it
 (datasheet, section 6); its extracted wiring between the blocks is above the estimated loads that
 the rows above are read on (`make wire-loads`, pending macro_layout). The
@@ -151,15 +151,14 @@ Magic, Netgen, the IHP kit under PDK_ROOT with PYTHON_EXE for its PCells, and si
     make test     # the tests: pytest over the measurement package, the mismatch groups and the
                   # encoder against its reference
 
-`make signoff` runs `signoff run` on every configuration in signoff/, the main one on every core
-but two, the drawn macro on one beside it and the cell configurations one after another on the
-last, and prints each log and signoff/pending. `make build` also places and routes the encoder
-(the one ORFS run, whose block the macro holds and the bench encoder_flow times). `make gds` draws
-the leaf cells and the levels into build/gds, `make layout-png` and `make top-png` remake the
-pictures in doc/img,
-and `make datasheet` remakes them and the datasheet's plots (doc/img/ds_*.png) from the last
-`signoff run` in build/. .ci/run installs what it uses, then runs `make test` and `make signoff`,
-and prints its wall time, core count and CPU-minutes.
+`make signoff` runs `signoff run` on every configuration in signoff/, the main one on every core but
+two, the drawn macro on two beside it (one on four cores or fewer) and the cell configurations one
+after another on the last, and prints each log and signoff/pending. `make build` also places and
+routes the encoder (the one ORFS run, whose block the macro holds and the bench encoder_flow times).
+`make gds` draws the leaf cells and the levels into build/gds, `make layout-png` and `make top-png`
+remake the pictures in doc/img, and `make datasheet` remakes them and the datasheet's plots
+(doc/img/ds_*.png) from the last `signoff run` in build/. .ci/run installs what it uses, then runs
+`make test` and `make signoff`, and prints its wall time, core count and CPU-minutes.
 
 The runs below are outside CI, and their results are recorded in the design notes.
 
@@ -191,17 +190,18 @@ The configurations are these.
 | signoff/core.toml | models | dnl and missing codes of the preprocessor with its six leaves, the comparators and the clock buffer extracted, at typical |
 | signoff/{ladder,string,ring,bias,preamp,folder}.toml | analog | each drawn leaf: DRC, LVS, extraction and one row on the cell alone |
 | signoff/{comparator_fine,comparator_coarse,clkbuf}.toml | analog | the comparators' decision time and the clock buffer's CKC edge on the extracted cell, also at slow, 100 C; DRC, LVS, extraction; a planted fault in each comparator (an uncrossed neutralising device, caught by LVS) |
-| signoff/umafold_adc.toml | analog | the whole macro: DRC, LVS against cells/adc.spice with the routed encoder, its LEF, and the held codes either side of the first coarse threshold on the extracted macro at tt, slow and fast; planted fault: two comparator outputs swapped on their way to the encoder (caught by LVS) |
+| signoff/umafold_adc.toml | analog | the whole macro: DRC, LVS against cells/adc.spice with the routed encoder, its LEF, and the held codes either side of the first coarse threshold on the extracted macro at tt, slow and fast, and its power at tt (power_macro); planted fault: two comparator outputs swapped on their way to the encoder (caught by LVS) |
 
 ## 6. CI time
 
-One .ci/run on a clean clone of d6e719b with an empty HOME took 2285 s on 8 cores and 202.8
-CPU-minutes, and exited 0: every configuration SIGNOFF PASS but umafold and comparator_coarse,
-SIGNOFF OPEN with every failure on the pending list. That is inside the 40 minutes of wall time on 8
-cores and over the 180 CPU-minutes of the budget (pending ci_time, doc/attempts/ci_time.md); before
-the macro was drawn, dac82d2 took 2093 s and 177.3 CPU-minutes. `make signoff` runs umafold.toml
-on every core but two, longest benches first, the drawn macro's configuration on one beside it and
-the cell configurations one after another on the last. The three ramps (about 96 CPU-minutes), the
-40 sigma samples (52), the model's seven runs (34) and the macro's configuration (33) take most of
-the time; the extracted core's bandwidth, its model and its static transfer at 12 points run
-outside CI (section 4).
+One .ci/run on a clean clone of b470d47 with an empty HOME took 953 s on 8 cores and 90.6
+CPU-minutes, and exited 0: every configuration SIGNOFF PASS but umafold, umafold_adc and
+comparator_coarse, SIGNOFF OPEN with every failure on the pending list. That is inside the budget of
+40 minutes of wall time on 8 cores and 180 CPU-minutes. The run of d6e719b took 2285 s and 202.8
+CPU-minutes on a machine where the same 40 sigma samples, whose simulated circuits have not changed
+since, took 52 CPU-minutes against 19, so the budget holds on this run's machine and not on that one
+(pending ci_time, doc/attempts/ci_time.md). `make signoff` runs umafold.toml on every core but two,
+longest benches first, the drawn macro's configuration on two beside it and the cell configurations
+one after another on the last. The three ramps (about 38 CPU-minutes), the 40 sigma samples (19),
+the macro's configuration (15) and the model's runs (12) take most of the time; the extracted core's
+bandwidth, its model and its static transfer at 12 points run outside CI (section 4).

@@ -92,7 +92,7 @@ are already open in section 4.
 ## 4. Results
 
 The table holds every row of the specification's locked limits, then the project's own rows, with
-the figures of the CI run of d6e719b (`signoff run` of each configuration on a clean clone) or of the
+the figures of the CI run of b470d47 (`signoff run` of each configuration on a clean clone) or of the
 make target named. The source "schematic" is the umafold configuration's netlist, in which every
 leaf is a schematic with estimated wire loads (10 fF on every comparator input) except the ladder
 and the bias, which are simulated from their extracted layouts. The source "extracted" means every
@@ -112,20 +112,20 @@ the same point. Each figure is the worst of the row's points, and names it.
 | sndr, extracted core | dB | at least 33 | 31.94 (slow, 100 C) | missed | model on the extracted core's block runs | make extracted-model, outside CI |
 | bw_folded | MHz | at least 400 | 77.7 (slow, 100 C; delay spread 23.5 ps) | missed, out of reach in the lock | schematic | umafold, bw at slow, 100 C |
 | bw_folded, extracted core | MHz | at least 400 | 66.8 (slow, 100 C; delay spread 54.0 ps) | missed | extracted | make extracted, outside CI |
-| power | mW | at most 5 | 5.09 (tt), row power_macro; the locked row reads 4.87 on the schematic netlist (umafold, power at tt, run of d6e719b) | missed | extracted macro, encoder as kit transistors | umafold_adc, macro_power at tt (signoff sim on 75d41bc) |
+| power | mW | at most 5 | 5.09 (tt), row power_macro; the locked row reads 4.64 on the schematic netlist (umafold, power at tt) | missed | extracted macro, encoder as kit transistors | umafold_adc, macro_power at tt |
 | sndr_stretch | dB | at least 35 (stretch) | 32.99 (slow, 100 C) | missed, gates nothing | model | umafold, model |
-| power_stretch | mW | at most 3.5 (stretch) | 5.09 | missed, gates nothing | extracted macro, encoder as kit transistors | umafold_adc, macro_power at tt (signoff sim on 75d41bc) |
+| power_stretch | mW | at most 3.5 (stretch) | 5.09 | missed, gates nothing | extracted macro, encoder as kit transistors | umafold_adc, macro_power at tt |
 | function_tt | codes | 0 | 0 | met | schematic, encoder RTL co-simulated | umafold, ramp at tt |
 | model_agreement | LSB rms | at most 0.15 | 0.0064 (tt) | met | model against schematic | umafold, model at tt |
 | encoder_bench | checks | 0 | 0 of 1050 (348 bubbles, every code) | met | model (static, tt) and encoder RTL (Icarus) | umafold, encoder_tb |
 | encoder_reset | bits | 0 | 0 | met | encoder RTL (Icarus) | umafold, encoder_tb |
 | encoder_period | ns | at most 5 | 5 | met | routed encoder | umafold, encoder_flow |
-| encoder_setup_slack | ns | at least 0 | +0.429 (slow) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
-| encoder_hold_slack | ns | at least 0 | +0.197 (fast) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
+| encoder_setup_slack | ns | at least 0 | +0.530 (slow) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
+| encoder_hold_slack | ns | at least 0 | +0.194 (fast) | met | routed encoder, OpenRCX, 5 % derate | umafold, encoder_flow |
 | encoder_route | violations | 0 | 0 | met | routed encoder | umafold, encoder_flow |
-| comp_decision | ns | at most 1 | 0.796 (slow), 0.517 (tt), 0.432 (fast) | met | schematic | umafold, comparator at tt, slow and fast |
+| comp_decision | ns | at most 1 | 0.795 (slow), 0.517 (tt), 0.432 (fast) | met | schematic | umafold, comparator at tt, slow and fast |
 | comp_function | decisions | 0 | 0 | met | schematic | umafold, comparator at tt, slow and fast |
-| comp_input_cap | fF | at most 18 | 7.11 (slow), 7.00-7.04 (tt, fast) | met | schematic | umafold, comparator at tt, slow and fast |
+| comp_input_cap | fF | at most 18 | 7.04 (fast), 6.95-7.00 (slow, tt) | met | schematic | umafold, comparator at tt, slow and fast |
 | comp_kick | mV | at most 2 | 1.58 (fast), 1.49 (tt), 1.40 (slow) | met | schematic | umafold, comparator at tt, slow and fast |
 | end_t1 | LSB | within +-0.25 | -0.231 | met | schematic | umafold, static at tt |
 | end_t63 | LSB | within +-0.25 | +0.231 | met | schematic | umafold, static at tt |
@@ -141,7 +141,7 @@ the same point. Each figure is the worst of the row's points, and names it.
 | threshold, folder | mV | within +-0.3 | 0.0326 (fast) | met, DRC clean, LVS match | extracted | folder, folder at tt, slow and fast |
 | decision, fine comparator | ns | at most 1 | 0.997 (slow, 100 C), 0.961 (slow), 0.582 (tt), 0.465 (fast) | met, DRC clean, LVS match | extracted | comparator_fine |
 | decision, coarse comparator | ns | at most 1 | 1.057 (slow, 100 C), 0.960 (slow), 0.523 (tt), 0.438 (fast) | missed at slow, 100 C, DRC clean, LVS match | extracted | comparator_coarse |
-| ckc_edge, clock buffer | ps | at most 60 | 58.1 (slow, 100 C), 54.4 (slow), 39.9 (tt), 33.6 (fast) | met, DRC clean, LVS match | extracted | clkbuf |
+| ckc_edge, clock buffer | ps | at most 60 | 57.8 (slow, 100 C), 54.1 (slow), 39.6 (tt), 33.4 (fast) | met, DRC clean, LVS match | extracted | clkbuf |
 | held_codes, macro | codes | 0 | 0 at tt, slow and fast (k = 15.5 and 16.5) | met, DRC clean, LVS match, LEF | extracted macro | umafold_adc |
 
 The locked dnl and missing_codes rows ask for the extracted preprocessor at every point. CI reads
@@ -184,10 +184,9 @@ of the schematic netlist.
 The power bench converts a -0.5 dBFS sine at 25 MHz with the whole macro at tt, 1.2 V and
 200 MS/s, and averages the supply and reference currents over 40 ns, one period of the sine.
 The table below is that of the run of 42ab686 (12.5 MHz, 4.63 mW), before the comparators and the
-clock buffer were resized; the run of d6e719b reads 4.87 mW in all, and its split was not estimated
-again. The split by block is not
-measured in that run. It is estimated from each block's own run, as the table gives, next to the
-budget of the plan.
+clock buffer were resized; the CI run of b470d47 reads 4.64 mW in all, and its split was not
+estimated again. The split by block is not measured in that run. It is estimated from each block's
+own run, as the table gives, next to the budget of the plan.
 
 | block | power, mW | budget, mW | kind | what made it |
 |---|---|---|---|---|
@@ -243,16 +242,16 @@ and the count of each in the macro.
 | folder | 9385 | 4 | 37540 |
 | comparator_fine | 663 | 16 | 10608 |
 | comparator_coarse | 663 | 3 | 1989 |
-| clkbuf | 502 | 1 | 502 |
+| clkbuf | 262 | 1 | 262 |
 | encoder block | 10596 | 1 | 10596 |
-| cells | - | - | 96973 (0.097 mm2) |
+| cells | - | - | 96733 (0.097 mm2) |
 
 The cells take about a third of the outline. The rest is the channels between the rows, the
 folders' 400 um width, which sets the macro's, and the supply rails. The ladder holds 25.9 pF of
 PMOS gate capacitance on six of its odd taps, 20 fingers of 10 x 20 um (4000 um2 of gate) in
-n-wells above its segment row. The encoder has 161 cells and 3386 um2 of Liberty cell area (Yosys,
+n-wells above its segment row. The encoder has 141 cells and 2449 um2 of Liberty cell area (Yosys,
 typical Liberty, before placement); routed by the kit's stock OpenROAD flow in a fixed die of
-350.4 x 30.24 um it holds 322 logic cells with the clock tree and repair buffers, and fill.
+350.4 x 30.24 um it holds 243 logic cells with the clock tree and hold delay cells, and fill.
 
 ## 7. Timing and latency
 
@@ -260,43 +259,46 @@ The comparators sample on the rising edge of CLK, and each output latch holds it
 the next one. The encoder, clocked from the CLK pin, captures the 19 latches on the next rising
 edge and spends one full cycle of logic into the DOUT registers, so DOUT holds the code of a
 sampling edge after the second rising edge that follows it. CLK must run for at least one cycle
-before RST_N is released, so that the first capture after the reset takes decided latches. The comparator figures below are from the comparator bench (schematic, umafold,
-comparator at slow, tt and fast).
+before RST_N is released, so that the first capture after the reset takes decided latches. The
+comparator's decision below is from the comparator bench (schematic, umafold, comparator at slow,
+tt and fast), and the clock buffer's figures from its extracted cell driving the comparators'
+clock gates and 40 fF of wire (clkbuf).
 
 | figure | slow | tt | fast |
 |---|---|---|---|
 | latency, sampling edge to DOUT | 2 cycles | 2 cycles | 2 cycles |
-| comparator decision, clock edge to Q, for +-2 mV | 0.966 ns | 0.626 ns | 0.507 ns |
-| clock buffer delay, CLK pin to the comparators' clock | 114 ps | 77 ps | 59 ps |
-| comparators' clock rise time, 10-90 % | 57 ps | 40 ps | 32 ps |
+| comparator decision, clock edge to Q, for +-2 mV | 0.795 ns | 0.517 ns | 0.432 ns |
+| clock buffer delay, CLK pin to the comparators' clock | 112 ps | 76 ps | 59 ps |
+| comparators' clock rise time, 10-90 % | 54 ps | 40 ps | 33 ps |
 
 After power-up, codes are wrong until the bias lines have charged the mirrors' gates at the
 reference current. The power-up time is not specified, and every figure in this datasheet is read
 from the operating point.
 
-A comparator's output moves no earlier than 0.24 ns after its clock edge (coarse comparator at
-fast, schematic, umafold, comparator) and settles within 1.06 ns (extracted coarse cell at slow,
-100 C), and the encoder
-captures it a full cycle later, so a decision that comes late is taken as either value and
-corrected as a bubble. The fine signals lag the input pins by 2.52 ns at slow, 100 C, the
-coarse taps by 2.61 ns, and the fine signals lie within 24 ps of each other (schematic, umafold,
-bw at slow, 100 C); on the extracted core they lie within 54 ps (make extracted). The exhaustive encoder test (4352 vectors against an independent reference,
-RTL and gate netlist in Icarus) checks the 2-cycle latency and the reset.
+A comparator's output moves no earlier than 0.24 ns after its clock edge (coarse comparator at fast,
+schematic, umafold, comparator) and settles within 1.06 ns (extracted coarse cell at slow, 100 C),
+and the encoder captures it a full cycle later, so a decision that comes late is taken as either
+value and corrected as a bubble. The fine signals lag the input pins by 2.52 ns at slow, 100 C, the
+coarse taps by 2.61 ns, and the fine signals lie within 24 ps of each other (schematic, umafold, bw
+at slow, 100 C); on the extracted core they lie within 54 ps (make extracted). The exhaustive
+encoder test (4352 vectors against an independent reference, RTL and gate netlist in Icarus) checks
+the 2-cycle latency and the reset.
 
-The encoder's timing comes from its routed block (the kit's stock OpenROAD flow at 5.0 ns in a
-fixed die of 350.4 x 30.24 um, 243 logic cells, routed once by `make build`), timed with its OpenRCX parasitics at the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) Liberty, one at a time, with a 5 % derate (umafold, encoder_flow).
+The encoder's timing comes from its routed block (the kit's stock OpenROAD flow at 5.0 ns in a fixed
+die of 350.4 x 30.24 um, 243 logic cells, routed once by `make build`), timed with its OpenRCX
+parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one at a time, with a
+5 % derate (umafold, encoder_flow).
 
 | figure | limit | value |
 |---|---|---|
 | clock period | at most 5 ns | 5 ns |
-| setup slack, worst of slow and fast | at least 0 ns | +0.429 ns (slow; +1.257 ns at fast) |
-| hold slack, worst of slow and fast | at least 0 ns | +0.197 ns (fast; +0.290 ns at slow) |
+| setup slack, worst of slow and fast | at least 0 ns | +0.530 ns (slow; +3.129 ns at fast) |
+| hold slack, worst of slow and fast | at least 0 ns | +0.194 ns (fast; +0.252 ns at slow) |
 
 ## 8. Figures
 
 The plots below are made by doc/plots.py (`make datasheet`) from the outputs of the umafold
-configuration's sign-off run in CI (d6e719b).
+configuration's sign-off run in CI (b470d47).
 
 ![Static transfer and DNL at tt](img/ds_transfer.png)
 

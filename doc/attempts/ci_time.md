@@ -62,8 +62,12 @@ CPU-minutes: inside the wall time, 23 CPU-minutes over.
 
 ## Verdict
 
-Over the budget since the macro was drawn. Not tried: the macro's row at fewer corners or on a
-shorter transient (its two held inputs already take 4.6 CPU-minutes a corner on the extracted
-macro), the core's extracted static run moved out of CI beside the macro's, and fewer runs at
-once to cut the contention between them.
-
+Over the budget on the machine of d6e719b's run. The CI run of b470d47 on a clean clone, with the
+encoder of the fourth plan (power of the drawn macro), took 953 s on 8 cores and 90.6 CPU-minutes:
+the three ramps 38 CPU-minutes, the 40 sigma samples 19, the macro's configuration 15 (its held
+codes 6.7, its power 6.2), the model 12. The sigma samples simulate the same circuits as in
+d6e719b's run and took 52 CPU-minutes there, so most of the change is the machine's, and the budget
+is met on one machine and not on the other. Not tried: the macro's row at fewer corners or on a
+shorter transient (its two held inputs take 2.2 CPU-minutes a corner on the extracted macro in
+b470d47's run), the core's extracted static run moved out of CI beside the macro's, and fewer runs
+at once to cut the contention between them.
