@@ -643,7 +643,7 @@ CLK_PMOS      = CLK_PGATE + 2.51     # PMOS stripe ends, 2u fingers upside down
 CLK_PDRAIN    = CLK_PMOS + 0.6
 CLK_VDD_FOOT  = CLK_PMOS + 1.09      # VDD rail up to the top edge
 CLK_HEIGHT    = CLK_VDD_FOOT + 1.3
-CLK_GAP       = 0.6     # either side of the middle, where CLK comes down
+CLK_GAP       = 0.6     # between the chain's first stage and the riser where CLK comes down
 CLK_CHAIN     = 22.0
 CLK_NSHIFT    = 8 * 0.51  # second nmos under the middle of its pmos
 
@@ -695,15 +695,15 @@ def clkbuf():
     # the top edge; CKC goes down to the bottom edge; each port with a Metal3 pad
     c = Cell("clkbuf")
     chain = clkbuf_chain(c)
-    middle = CLK_GAP + CLK_CHAIN
-    place(c, chain, middle - CLK_GAP, 0.0, mirror=True, nets={"IN": "CLK", "MID": "CA", "OUT": "CKC"})
-    xo = middle - (CLK_GAP + chain.tap)
+    place(c, chain, CLK_CHAIN, 0.0, mirror=True, nets={"IN": "CLK", "MID": "CA", "OUT": "CKC"})
+    xo = CLK_CHAIN - chain.tap
     c.box(METAL2, xo - 0.3, 0.0, xo + 0.3, CLK_NDRAIN)
     port(c, "CKC", xo, 0.3)
-    c.box(METAL2, middle - CLK_GAP - 0.5, CLK_GATE - TRACK / 2, middle + 0.2, CLK_GATE + TRACK / 2)
-    c.box(METAL2, middle - 0.2, CLK_GATE, middle + 0.2, CLK_HEIGHT)
-    port(c, "CLK", middle, CLK_HEIGHT - 0.3)
-    width = middle + 1.0
+    x_clk = CLK_CHAIN + CLK_GAP
+    c.box(METAL2, CLK_CHAIN - 0.5, CLK_GATE - TRACK / 2, x_clk + 0.2, CLK_GATE + TRACK / 2)
+    c.box(METAL2, x_clk - 0.2, CLK_GATE, x_clk + 0.2, CLK_HEIGHT)
+    port(c, "CLK", x_clk, CLK_HEIGHT - 0.3)
+    width = x_clk + 1.0
 
     # rails at the edges, over their taps, and one well over the PMOS row
     c.box(METAL1, 0.0, 0.0, width, CLK_VSS_TOP)
